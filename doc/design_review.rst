@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases by hand, with the kit's model files, and reported only faults
+they could show. Every finding changed the plan and none eased a limit. A second
+reading of the plan added cases 17 to 19. The table gives each case, its severity,
+the fix, and the bench or run that covers it with its result where it has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A thick-oxide sense inverter cannot resolve a bitline near 0.8 V at ss,
+       1.60 V, -40 C within a clock, so the verify threshold lands at 22 to 26 kohm.
+     - Fatal
+     - The bitline passes through a g5v0d10v5 isolation NMOS gated by the boosted
+       RWL to a clocked comparator of 1.8 V devices (nfet_01v8_lvt inputs) that
+       decides against VREF = VDD/2.
+     - thresholds bench at every corner, and its mismatch rows at ss, -40 and 85 C.
+       Read 1.97 to 3.09 kohm and verify 11.1 to 16.8 kohm over the five corners
+       (schematic, single-bench runs).
+   * - 2
+     - With VPGM at 0 V, an SL pull-down driven from the VPGM level shifter leaves SL
+       floating near 0.85 V, and every bit reads 1.
+     - Fatal
+     - The SL pull-down (3.6 mm at L 0.5 um) is driven from VDD logic and is on
+       whenever no program runs. Only the SL PMOS uses a level shifter.
+     - pattern bench, read with VPGM at 0 V, at every corner. No wrong bit at any
+       of the five corners (schematic).
+   * - 3
+     - The kit section fs is slow NMOS with fast PMOS, so a level shifter that passes
+       at sf can fail to turn MN1 on at fs, 1.60 V, VPGM 5.5 V, -40 C.
+     - Serious
+     - The fs corner is 1.60 V, -40 C, VPGM 5.5 V, and the shifters are sized there.
+     - program, powerup and pattern rows at fs. Pattern at fs has no wrong bit,
+       and the MN1 shifter still flips at 22% of its input width at fs (slice
+       bench, outside CI).
+   * - 4
+     - The threshold budgets did not add up once the resistor spread (+17.5% to
+       -17%) and the inverter trip spread were counted.
+     - Serious
+     - The comparator makes the trip a resistor ratio. Loads of 2.9 and 13.5 kohm
+       give read 1.5 to 3.5 kohm and verify 9.9 to 16.6 kohm.
+     - thresholds rows at every corner and with mismatch. Verify is at least 5.4
+       times read at every corner.
+   * - 5
+     - A PGM refused because RD rose with it blows its fuse one clock later, since
+       PGM is a level.
+     - Serious
+     - A program runs only when PGM is sampled high after being sampled low while
+       idle.
+     - pattern bench (refused program at address 27, every fuse checked). No fuse
+       changed at any corner.
+   * - 6
+     - DOUT latched on the same edge that collapsed the bitline, so a drifted fuse
+       read depended on two path delays.
+     - Serious
+     - The comparator decides at SAEN and an SR latch holds DOUT. The load, RWL and
+       precharge change only at the following falling edge.
+     - access bench; thresholds bench at ss and ff.
+   * - 7
+     - The weak load's bitline time constant is near 1 ns, too slow for a decision
+       2.5 ns after the load turns on.
+     - Serious
+     - SAEN rises one clock after the load turns on in read, two clocks in verify.
+     - thresholds rows.
+   * - 8
+     - The CPU budget covered one thresholds run, while the limits imply about 25
+       run-equivalents plus two long benches.
+     - Serious
+     - Only the 1 bits are programmed, with a short blow time in the bench fuse.
+       The hold bench runs at its one corner. The CPU of one whole-circuit read
+       and the CI wall time are recorded in the README.
+     - CI wall time.
+   * - 9
+     - A VPGM level shifter set during power-up with VPGM first cannot be cleared
+       once the interlock releases.
+     - Serious
+     - The interlock signal CLR_HV clears the latches of every VPGM level shifter
+       while VDD is absent.
+     - powerup bench, both supply orders, at every corner. The largest fuse
+       current is 0.005 to 0.018 mA over the five corners (schematic).
+   * - 10
+     - SL rises 35 mV when 24 unblown columns read at ff or sf.
+     - Minor
+     - 35 mV is budgeted, a threshold shift of at most 5%.
+     - A stand-alone sl_driver run outside CI, with 17 mA forced into SL, gave
+       18 to 28 mV at tt, ss and ss 85 C (schematic; the deck was not kept). The
+       make target that reads one column with the others unblown is not built yet.
+   * - 11
+     - Matchline legs draw DC current whenever COMP_EN is low and DOUT differs
+       from PD.
+     - Minor
+     - Each leg has a footer gated by COMP_EN.
+     - Not yet measured. The supply current after a read of a programmed word is
+       to be taken from a transient.
+   * - 12
+     - Comparator kickback on the shared VREF line can disturb neighbours that
+       resolve later.
+     - Minor
+     - VREF reaches each comparator through an isolation device matched to the
+       bitline's, on a 2.4 pF kit MIM decoupling capacitor.
+     - thresholds bench with all 24 columns deciding at once.
+   * - 13
+     - VREF had no settling budget. A divider switched on at each read cannot settle
+       its decoupling capacitor within 5 ns.
+     - Serious
+     - The divider is always on (4.3 uA at 1.8 V), so VREF settles once after
+       power-up. The wake time goes in the datasheet.
+     - thresholds bench (VREF starts from its operating point). The wake-time
+       make target is not built yet.
+   * - 14
+     - A refused request could not be seen, so a verify could pass when none ran.
+     - Serious
+     - RD is latched and runs whenever the sequencer is idle. Only PGM is
+       edge-qualified. Every sampled PGM rise writes PD[A]. RST_N clears DOUT
+       before each read in the pattern bench.
+     - pattern bench (verify requested during a program). Passed at every corner.
+   * - 15
+     - The corners missed the lowest read threshold (weak MN2, low resistors), and
+       the purpose given for sf was wrong.
+     - Minor
+     - fs takes low resistors. sf is 1.60 V, 85 C, high resistors.
+     - thresholds rows at fs and sf.
+   * - 16
+     - The verify upper bound left out the load switch, and the weak bitline got
+       3.3 time constants.
+     - Minor
+     - SAEN at E2 in verify, and the switch is carried in the budget.
+     - thresholds rows.
+   * - 17
+     - A and DIN changed as PGM falls reach a decoder fed from the pins while SL
+       is still at VPGM, so the next column carries program current.
+     - Serious
+     - A and DIN are registered at the sampled rise of PGM, and each column's
+       program enable is a flip-flop output of the registered decoder.
+     - pattern bench: A moves to an intact column as each PGM falls, and the peak
+       current of every intact fuse is held under 1 mA. Passed at every corner.
+   * - 18
+     - Transistor rows run on a schematic array with wire estimates, so a resistive
+       drawn SL would never move a figure.
+     - Serious
+     - The slice is to be drawn, extracted and arrayed, with its own configuration
+       of kind analog for DRC and LVS.
+     - Not built yet. Listed in signoff/pending.
+   * - 19
+     - A verify RD pulse of two clocks, or one raised and dropped during a program,
+       leaves COMP_EN low, so PFB reports pass for a failed fuse.
+     - Serious
+     - RD and TM_EN are latched when sampled, also during a program, and COMP_EN
+       stays high for at least three clocks whatever RD does.
+     - pattern bench (verify requested during a program's last steps), and the
+       verify_flip bench, whose RD and TM_EN last two clocks only. PFB fell within
+       1.6 ns of COMP_EN at every corner that has run.

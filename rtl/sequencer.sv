@@ -1,0 +1,201 @@
+// Fuse memory sequencer
+
+module sequencer (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        RD,
+    input  logic        TM_EN,
+    input  logic        PGM,
+    input  logic [4:0]  A,
+    input  logic        DIN,
+    output logic        BLPRE,
+    output logic        STRONG_N,
+    output logic        WEAK_N,
+    output logic        RWL_EN,
+    output logic        SAEN,
+    output logic        COMP_EN,
+    output logic        DCLR,
+    output logic        SL_PD,
+    output logic        SL_PGM,
+    output logic [23:0] PGM_COL,
+    output logic [23:0] PD
+);
+
+  localparam int Columns = 24;
+
+  // One-hot state, idle when no bit is set
+  logic read_strong, read_sense;
+  logic read_weak, read_settle, verify_sense;
+  logic compare_first, compare_second, compare_hold, read_wait;
+  logic pgm_release, pgm_switch, pgm_column, pgm_column_off, pgm_unswitch;
+
+  logic        rd_last, pgm_last, pgm_rise_last;
+  logic        rd_pending, tm_pending;
+  logic [4:0]  address;
+  logic        data;
+  logic        read_return;
+  logic        read_clear_n;
+
+  // Keep every input within two gates of a flip-flop, because it is set up only
+  // 1 ns before the clock. The terms below come from flip-flops alone and are kept
+  // as nets, and synthesis maps them apart from the input logic.
+  (* keep *) logic idle, ready, ready_rise, idle_pending, busy_first, busy_pending;
+  (* keep *) logic pending_strong, pending_weak, hold_active, hold_strong, hold_weak;
+  (* keep *) logic hold_tm, wait_stay, compare_stay, sense_any;
+  (* keep *) logic pgm_hold, sl_pgm_step, pgm_active;
+  (* keep *) logic [Columns-1:0] column_enable;
+
+  assign idle = !(read_strong || read_sense || read_weak || read_settle || verify_sense ||
+                  compare_first || compare_second || compare_hold || read_wait ||
+                  pgm_release || pgm_switch || pgm_column || pgm_column_off || pgm_unswitch);
+
+  assign ready          = idle && !rd_pending;
+  assign ready_rise     = ready && !pgm_last;
+  assign idle_pending   = idle && rd_pending;
+  assign busy_first     = !idle && !rd_last;
+  assign busy_pending   = !idle && rd_pending;
+  assign pending_strong = idle_pending && !tm_pending;
+  assign pending_weak   = idle_pending && tm_pending;
+  assign hold_active    = idle_pending || read_strong || read_weak || read_settle;
+  assign hold_strong    = pending_strong || read_strong;
+  assign hold_weak      = pending_weak || read_weak || read_settle;
+  assign hold_tm        = rd_pending && tm_pending;
+  assign wait_stay      = read_sense || read_wait;
+  assign compare_stay   = verify_sense || compare_first || compare_second;
+  assign sense_any      = read_sense || verify_sense;
+  assign pgm_hold       = pgm_switch || pgm_column || pgm_column_off;
+  assign sl_pgm_step    = pgm_release || pgm_switch;
+  assign pgm_active     = pgm_switch || pgm_column;
+
+  // Decode the registered address, never the pins
+  always_comb begin
+    for (int column = 0; column < Columns; column++)
+      column_enable[column] = pgm_active && data && (address == 5'(column));
+  end
+
+  // Next state
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      read_strong    <= 1'b0;
+      read_sense     <= 1'b0;
+      read_weak      <= 1'b0;
+      read_settle    <= 1'b0;
+      verify_sense   <= 1'b0;
+      compare_first  <= 1'b0;
+      compare_second <= 1'b0;
+      compare_hold   <= 1'b0;
+      read_wait      <= 1'b0;
+      pgm_release    <= 1'b0;
+      pgm_switch     <= 1'b0;
+      pgm_column     <= 1'b0;
+      pgm_column_off <= 1'b0;
+      pgm_unswitch   <= 1'b0;
+    end else begin
+      read_strong    <= (ready && RD && !TM_EN) || pending_strong;
+      read_sense     <= read_strong;
+      read_weak      <= (ready && RD && TM_EN) || pending_weak;
+      read_settle    <= read_weak;
+      verify_sense   <= read_settle;
+      compare_first  <= verify_sense;
+      compare_second <= compare_first;
+      compare_hold   <= compare_second || (compare_hold && RD && TM_EN);
+      read_wait      <= RD && (wait_stay || (compare_hold && !TM_EN));
+      pgm_release    <= ready_rise && PGM && !RD;
+      pgm_switch     <= pgm_release && PGM;
+      pgm_column     <= pgm_active && PGM;
+      pgm_column_off <= pgm_column && !PGM;
+      pgm_unswitch   <= (pgm_switch && !PGM) || pgm_column_off;
+    end
+  end
+
+  // Sample the inputs at every edge
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      rd_last       <= 1'b0;
+      pgm_last      <= 1'b1;
+      pgm_rise_last <= 1'b0;
+    end else begin
+      rd_last       <= RD;
+      pgm_last      <= PGM;
+      pgm_rise_last <= PGM && !pgm_last;
+    end
+  end
+
+  // Latch a read request that cannot start yet, with its TM_EN
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      rd_pending <= 1'b0;
+      tm_pending <= 1'b0;
+    end else begin
+      rd_pending <= (busy_first && RD) || busy_pending;
+      tm_pending <= (!rd_pending && TM_EN) || hold_tm;
+    end
+  end
+
+  // Register A and DIN at the edge that samples PGM rising, then hold them while
+  // PGM stays high and one clock after, until the column is off
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      address <= 5'd0;
+      data    <= 1'b0;
+    end else if (!pgm_last) begin
+      address <= A;
+      data    <= DIN;
+    end
+  end
+
+  // Write PD from the registered address and data
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      PD <= '0;
+    end else if (pgm_rise_last) begin
+      for (int column = 0; column < Columns; column++)
+        if (address == 5'(column)) PD[column] <= data;
+    end
+  end
+
+  // Program and compare outputs
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      SL_PD   <= 1'b1;
+      SL_PGM  <= 1'b0;
+      PGM_COL <= '0;
+      COMP_EN <= 1'b0;
+    end else begin
+      SL_PD   <= !((PGM && ((ready_rise && !RD) || pgm_release)) || pgm_hold);
+      SL_PGM  <= (sl_pgm_step && PGM) || pgm_column;
+      PGM_COL <= column_enable & {Columns{PGM}};
+      COMP_EN <= compare_stay || (compare_hold && RD && TM_EN);
+    end
+  end
+
+  // End the read phase at the falling edge after SAEN
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) read_return <= 1'b0;
+    else        read_return <= sense_any;
+  end
+
+  // The read outputs step at rising edges and return together at that falling
+  // edge through their asynchronous set or reset, so each stays a flip-flop output.
+  assign read_clear_n = RST_N && !read_return;
+
+  always_ff @(posedge CLK or negedge read_clear_n) begin
+    if (!read_clear_n) begin
+      BLPRE    <= 1'b1;
+      STRONG_N <= 1'b1;
+      WEAK_N   <= 1'b1;
+      RWL_EN   <= 1'b0;
+      SAEN     <= 1'b0;
+    end else begin
+      BLPRE    <= !((idle && RD) || hold_active);
+      STRONG_N <= !((ready && RD && !TM_EN) || hold_strong);
+      WEAK_N   <= !((ready && RD && TM_EN) || hold_weak);
+      RWL_EN   <= (idle && RD) || hold_active;
+      SAEN     <= read_strong || read_settle;
+    end
+  end
+
+  // Clear DOUT while reset is asserted
+  assign DCLR = !RST_N;
+
+endmodule

@@ -330,7 +330,7 @@ def thresholds():
     # where the SR latch holds it.
     body = ["set num_threads=1", "save " + " ".join(save)]
     body += threshold_search("read", 800, 6250, 6, edge(2) + 2.4, edge(2) + 2.6, ["alter vtm_en dc = 0"])
-    body += threshold_search("verify", 6400, 25000, 6, edge(3) + 2.4, edge(3) + 2.6,
+    body += threshold_search("verify", 6400, 25000, 5, edge(3) + 2.4, edge(3) + 2.6,
                              ["tran 20p 1n", "let level = v(vdd)[0]", "alter vtm_en dc = $&level"])
     return lines + [".control", *body, ".endc", ".end", ""]
 

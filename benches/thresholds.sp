@@ -614,7 +614,7 @@ let lo22 = 6400
 let hi22 = 25000
 let lo23 = 6400
 let hi23 = 25000
-repeat 6
+repeat 5
   let mid0 = sqrt(lo0 * hi0)
   alter r.xtop.xarray.xf0.rfuse = $&mid0
   let mid1 = sqrt(lo1 * hi1)

@@ -139,8 +139,10 @@ the fix, and the bench or run that covers it with its result where it has run.
      - A and DIN changed as PGM falls reach a decoder fed from the pins while SL
        is still at VPGM, so the next column carries program current.
      - Serious
-     - A and DIN are registered at the sampled rise of PGM, and each column's
-       program enable is a flip-flop output of the registered decoder.
+     - A and DIN are registered at the sampled rise of PGM. Each column's program
+       enable is one AND gate of the pgm_column flip-flop and a select decoded from
+       the registered address and data, which load only at an edge that samples PGM
+       low, after pgm_column has fallen, so the enable cannot glitch.
      - pattern bench: A moves to an intact column as each PGM falls, and the peak
        current of every intact fuse is held under 1 mA. Passed at every corner.
    * - 18

@@ -43,7 +43,7 @@ module sequencer (
   (* keep *) logic pending_strong, pending_weak, hold_active, hold_strong, hold_weak;
   (* keep *) logic hold_tm, wait_stay, compare_stay, sense_any;
   (* keep *) logic pgm_hold, sl_pgm_step, pgm_active;
-  (* keep *) logic [Columns-1:0] column_enable;
+  (* keep *) logic [Columns-1:0] column_select;
 
   assign idle = !(read_strong || read_sense || read_weak || read_settle || verify_sense ||
                   compare_first || compare_second || compare_hold || read_wait ||
@@ -67,11 +67,16 @@ module sequencer (
   assign sl_pgm_step    = pgm_release || pgm_switch;
   assign pgm_active     = pgm_switch || pgm_column;
 
-  // Decode the registered address, never the pins
+  // Decode the registered address and data, never the pins. The select is kept
+  // apart from the last gate, so each column's enable is one AND of a settled select
+  // and the pgm_column flip-flop: the address and data load only at an edge that
+  // samples PGM low, one clock after pgm_column has fallen and two before it can rise
+  // again, so no enable can glitch while SL is at VPGM.
   always_comb begin
     for (int column = 0; column < Columns; column++)
-      column_enable[column] = pgm_active && data && (address == 5'(column));
+      column_select[column] = data && (address == 5'(column));
   end
+  assign PGM_COL = column_select & {Columns{pgm_column}};
 
   // Next state
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -159,12 +164,10 @@ module sequencer (
     if (!RST_N) begin
       SL_PD   <= 1'b1;
       SL_PGM  <= 1'b0;
-      PGM_COL <= '0;
       COMP_EN <= 1'b0;
     end else begin
       SL_PD   <= !((PGM && ((ready_rise && !RD) || pgm_release)) || pgm_hold);
       SL_PGM  <= (sl_pgm_step && PGM) || pgm_column;
-      PGM_COL <= column_enable & {Columns{PGM}};
       COMP_EN <= compare_stay || (compare_hold && RD && TM_EN);
     end
   end

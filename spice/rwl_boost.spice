@@ -1,9 +1,14 @@
 * rwl boost
 .subckt rwl_boost RWL VDD VSS RWL_EN
 
+* Every stage below is one multi-finger device pair with the finger sizes of the
+* kit's hd cells (0.65 um NMOS, 1 um hvt PMOS, 0.15 um), so that the wide drivers
+* cost two devices each in simulation rather than one device per finger.
+
 * input buffer
-* inv_8 keeps RWL_EN near 15 fF and gives sharp edges to all three paths
-XIN RWL_EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_8
+* 8 fingers (an inv_8) keep RWL_EN near 15 fF and give sharp edges to all three paths
+XNIN ENB RWL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
+XPIN ENB RWL_EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * delay taps
 * two stages hold the kick until PD and PG have fallen
@@ -11,38 +16,37 @@ XD1 ENB VSS VSS VDD VDD ED1 sky130_fd_sc_hd__inv_2
 XD2 ED1 VSS VSS VDD VDD EDB2 sky130_fd_sc_hd__inv_2
 
 * bottom plate kick
-* KT rises after the delay taps and falls as soon as ENB rises
-XK1 ENB EDB2 VSS VSS VDD VDD KT sky130_fd_sc_hd__nor2_8
-* two inv_16 drive the eight kick inverters at a fan-out near 4
-XK2A KT VSS VSS VDD VDD KB sky130_fd_sc_hd__inv_16
-XK2B KT VSS VSS VDD VDD KB sky130_fd_sc_hd__inv_16
-* eight inv_16 lift BOT fast enough for 2.6 V within 1.2 ns at ss with 30% more load
-XK3A KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3B KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3C KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3D KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3E KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3F KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3G KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
-XK3H KB VSS VSS VDD VDD BOT sky130_fd_sc_hd__inv_16
+* KT rises after the delay taps and falls as soon as ENB rises: a NOR2 of 8 fingers a input
+XNK1A KT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
+XNK1B KT EDB2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
+XPK1A K1M ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPK1B KT EDB2 K1M VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* 32 fingers drive the 128-finger kick stage at a fan-out near 4
+XNK2 KB KT VSS VSS sky130_fd_pr__nfet_01v8 w=20.8 l=0.15 nf=32 ad=3.016 as=3.2045 pd=30.08 ps=31.96
+XPK2 KB KT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+* 128 fingers lift BOT fast enough for 2.6 V within 1.2 ns at ss with 30% more load
+XNK3 BOT KB VSS VSS sky130_fd_pr__nfet_01v8 w=83.2 l=0.15 nf=128 ad=12.064 as=12.2525 pd=120.32 ps=122.2
+XPK3 BOT KB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=128 l=0.15 nf=128 ad=18.56 as=18.85 pd=165.12 ps=167.7
 
 * pull-down gate
 * PD rises together with the BOT fall, so RWL leads BOOT down instead of
 * lagging it and forward-biasing the MDRV drain into its BOOT well
-XP1 ENB VSS VSS VDD VDD PN sky130_fd_sc_hd__inv_8
-* four inv_16 open MPD (0.2 pF gate) within the BOT fall
-XP2A PN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_16
-XP2B PN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_16
-XP2C PN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_16
-XP2D PN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_16
+XNP1 PN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
+XPP1 PN ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* 64 fingers open MPD (0.2 pF gate) within the BOT fall
+XNP2 PD PN VSS VSS sky130_fd_pr__nfet_01v8 w=41.6 l=0.15 nf=64 ad=6.032 as=6.2205 pd=60.16 ps=62.04
+XPP2 PD PN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=64 l=0.15 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14
 
 * driver gate
-* PG goes high only after KB, so MDRV still carries RWL charge back to BOOT while BOT falls
-XG1 ENB KB VSS VSS VDD VDD GN sky130_fd_sc_hd__nand2_8
-* three inv_16 for the 0.25 pF gate of MDRV
-XG2A GN VSS VSS VDD VDD PG sky130_fd_sc_hd__inv_16
-XG2B GN VSS VSS VDD VDD PG sky130_fd_sc_hd__inv_16
-XG2C GN VSS VSS VDD VDD PG sky130_fd_sc_hd__inv_16
+* PG goes high only after KB, so MDRV still carries RWL charge back to BOOT while BOT falls:
+* a NAND2 of 8 fingers an input
+XPG1A GN ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPG1B GN KB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XNG1A GN ENB G1M VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
+XNG1B G1M KB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
+* 48 fingers for the 0.25 pF gate of MDRV
+XNG2 PG GN VSS VSS sky130_fd_pr__nfet_01v8 w=31.2 l=0.15 nf=48 ad=4.524 as=4.7125 pd=45.12 ps=47
+XPG2 PG GN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=48 ad=6.96 as=7.25 pd=61.92 ps=64.5
 
 * boost capacitor
 * 5 x 1.8 pF: BOOT shares 2 x VDD of charge with the RWL load, the MDRV gate and the BOOT wells,

@@ -31,7 +31,10 @@ set abc_script "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;&get,-n;&dch,-f;
 # Map the kept state terms on their own, so the inputs stay in the last gates
 select -set terms a:keep %cie*
 abc -liberty $liberty {*}$dont_use -script $abc_script @terms
-abc -liberty $liberty {*}$dont_use -script $abc_script
+# The rest runs from flip-flop to flip-flop within a 5 ns period, so it is mapped
+# for delay without upsizing: large-drive cells only add transistors to every run
+set abc_rest "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;&get,-n;&dch,-f;&nf,-D,300;&put;topo;buffer,-N,8;stime,-p"
+abc -liberty $liberty {*}$dont_use -script $abc_rest
 opt_clean -purge
 
 # Upsize the flip-flops of the read-timing outputs for fast edges into their loads

@@ -24,34 +24,34 @@ Each column has a large program NMOS (MN1) and a small read NMOS (MN2) on the fu
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated as transistors in ngspice through `signoff sim signoff/ullage.toml BENCH --corner C` (one bench at one corner, outside CI) or taken from the first CI attempt, on the commits of 23 December 2026. The threshold searches at ss, ff, fs and sf used 7 steps per mode. The committed bench, which made the mismatch figures, uses 6, whose figures can differ by up to 1.6%. The whole `signoff run` has not yet completed on this state (see CI below). No layout exists yet, so no figure is from an extracted layout.
+Every figure below is from the schematic with estimated wire loads, simulated as transistors in ngspice by the whole `make check` (`signoff run -j 5 signoff/ullage.toml`) on a clean clone of the commit of 24 December 2026 that cut the device count, on a machine of 8 cores. Its last line was SIGNOFF OPEN, with every failing row on the pending list. The read search resolves each threshold to within 1.6% and the verify search to within 2.2%. No layout exists yet, so no figure is from an extracted layout.
 
 | Row | Limit | Worst figure | At | Status | Run |
 |---|---|---|---|---|---|
 | function_tt | 0 wrong bits | 0 | tt | met | pattern, tt |
-| function | 0 wrong bits | 0 | ss, ff, fs, sf | met | pattern at each corner |
-| read_threshold | 1 to 5 kohm | 1.97 to 3.09 kohm | fs (lowest), sf (highest) | met | thresholds at ss, ff, fs and sf (7-step search); tt below |
-| read_threshold_mismatch | 1 to 5 kohm | 2.76 to 3.03 kohm | ss, samples 1 and 2 at -40 and 85 C | met in the samples run | thresholds at ss with mismatch (6-step search); samples 3 to 5 have not run outside CI |
-| verify_threshold | 8 to 20 kohm | 11.1 to 16.8 kohm | ff (lowest), sf (highest) | met | thresholds at ss, ff, fs and sf (7-step search); tt below |
-| verify_threshold_mismatch | 8 to 20 kohm | 15.2 to 16.5 kohm | ss, samples 1 and 2 at -40 and 85 C | met in the samples run | thresholds at ss with mismatch (6-step search); samples 3 to 5 have not run outside CI |
-| program_current | at least 15 mA | 20.8 mA | ss, 85 C | met | program, first CI attempt |
-| access_time | at most 20 ns | 10.6 ns | ss | met | access, first CI attempt |
-| pfb_fall | at most 10 ns | 1.53 ns | ss | met | verify_flip at ss, ff, fs and sf with a two-clock RD pulse; 0.99 ns at tt with RD held |
-| pfb_hold | at least 0.9 VDD | 0.998 VDD | ff | met | verify_hold, first CI attempt |
-| read_energy | at most 400 pJ | 206 pJ | tt | met | energy, first CI attempt |
-| powerup | at most 1 mA | 0.018 mA | fs | met | powerup at each corner |
+| function | 0 wrong bits | 0 | every corner | met | pattern at each corner |
+| read_threshold | 1 to 5 kohm | 1.94 to 3.13 kohm | ff (lowest), sf (highest) | met | thresholds at each corner |
+| read_threshold_mismatch | 1 to 5 kohm | 2.76 to 3.03 kohm | ss, 5 samples at -40 and 85 C | met | thresholds at ss with mismatch |
+| verify_threshold | 8 to 20 kohm | 11.4 to 16.7 kohm | fs (lowest), sf (highest) | met | thresholds at each corner |
+| verify_threshold_mismatch | 8 to 20 kohm | 15.3 to 16.7 kohm | ss, 5 samples at -40 and 85 C | met | thresholds at ss with mismatch |
+| program_current | at least 15 mA | 20.8 mA | ss, 85 C | met | program |
+| access_time | at most 20 ns | 10.3 ns | ss | met | access |
+| pfb_fall | at most 10 ns | 1.56 ns | ss | met | verify_flip at each corner, with a two-clock RD pulse |
+| pfb_hold | at least 0.9 VDD | 0.999 VDD | ff | met | verify_hold |
+| read_energy | at most 400 pJ | 208 pJ | tt | met | energy |
+| powerup | at most 1 mA | 0.019 mA | fs | met | powerup at each corner |
 | model_agreement | at most 10% | none | | pending: the model is not built | |
 | read_fail_rate (stretch) | below 10 ppm | none | | not built, gates nothing | |
 | logic_bench, logic_reset | 0 | none | | pending: not built | |
 | slack and route rows | no negative slack, 0 violations, 5% derate | none | | pending: the flow is not built | |
 
-At tt, each of the 24 columns reads at 2.58 kohm and verifies at 14.58 kohm, a ratio of 5.65 (thresholds at tt, outside CI, with DOUT sampled at the earlier time, which is right at tt).
+At tt, 20 columns read at 2.58 kohm and 4 at 2.67 kohm, and all 24 verify at 14.68 kohm, a ratio of at least 5.5 in every column (thresholds at tt, in the same run).
 
 ### CPU and CI time
 
-One whole-circuit read costs about 40 s of CPU: the thresholds bench at tt took 10.5 min for 14 reads and one parse of the circuit, on a machine shared with other runs. Parsing and expanding the kit models for the whole circuit takes 50 to 75 s and about 4.3 GB per run. The budget of 10 s per read is not met (see the note Whole-circuit CPU time, under doc/notes).
+One whole-circuit read costs about 27 s of CPU: the thresholds bench at tt took 322 s of CPU for 11 reads and one parse of the circuit, and the access bench (one read, 33 ns) 57 s, of which about 20 s is the parsing and expansion of the kit models (`signoff sim` at tt, one bench at a time with up to two others beside it, timed by /usr/bin/time). A run holds about 3.4 GB. The budget of 10 s per read is not met and stays on the pending list (see the notes Whole-circuit CPU time and Sign-off runs killed for memory, under doc/notes).
 
-The first whole CI run on 8 cores stopped after 18 minutes with SIGNOFF FAIL. Ten of its runs were killed for memory and the multi-corner rows could not find the sequencer netlist, both since mended (see the note Sign-off runs killed for memory). `make check` now runs four simulations at a time. From the single-bench runs above, a whole run needs about 350 CPU-minutes, so CI is expected to take 90 to 110 minutes on 8 cores, over the 30-minute aim. That figure is an estimate, not a measurement.
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME) took 2950 s, 49 minutes, on 8 cores and 24 GB, with five simulations at a time. That is over the 30-minute aim; the thresholds bench, 15 runs with the mismatch samples, is half of it.
 
 
 ## Running it

@@ -141,8 +141,8 @@ the fix, and the bench or run that covers it with its result where it has run.
      - Serious
      - A and DIN are registered at the sampled rise of PGM. Each column's program
        enable is one AND gate of the pgm_column flip-flop and a select decoded from
-       the registered address and data, which load only at an edge that samples PGM
-       low, after pgm_column has fallen, so the enable cannot glitch.
+       the registered address and data. These load only at edges that follow a
+       sample of PGM low, while pgm_column is low, so the enable cannot glitch.
      - pattern bench: A moves to an intact column as each PGM falls, and the peak
        current of every intact fuse is held under 1 mA. Passed at every corner.
    * - 18

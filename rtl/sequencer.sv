@@ -69,9 +69,11 @@ module sequencer (
 
   // Decode the registered address and data, never the pins. The select is kept
   // apart from the last gate, so each column's enable is one AND of a settled select
-  // and the pgm_column flip-flop: the address and data load only at an edge that
-  // samples PGM low, one clock after pgm_column has fallen and two before it can rise
-  // again, so no enable can glitch while SL is at VPGM.
+  // and the pgm_column flip-flop. The address and data load only at an edge that
+  // follows a sample of PGM low, the last being the edge that samples PGM rising.
+  // pgm_column is low across every such edge: it rises two clocks after that last
+  // load and falls at the edge that samples PGM low, one clock before the next one.
+  // So no enable can glitch while SL is at VPGM.
   always_comb begin
     for (int column = 0; column < Columns; column++)
       column_select[column] = data && (address == 5'(column));

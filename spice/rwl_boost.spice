@@ -16,7 +16,7 @@ XD1 ENB VSS VSS VDD VDD ED1 sky130_fd_sc_hd__inv_2
 XD2 ED1 VSS VSS VDD VDD EDB2 sky130_fd_sc_hd__inv_2
 
 * bottom plate kick
-* KT rises after the delay taps and falls as soon as ENB rises: a NOR2 of 8 fingers a input
+* KT rises after the delay taps and falls as soon as ENB rises: a NOR2 of 8 fingers an input
 XNK1A KT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
 XNK1B KT EDB2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4
 XPK1A K1M ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9

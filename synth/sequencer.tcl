@@ -33,7 +33,7 @@ select -set terms a:keep %cie*
 abc -liberty $liberty {*}$dont_use -script $abc_script @terms
 # The rest runs from flip-flop to flip-flop within a 5 ns period, so it is mapped
 # for delay without upsizing: large-drive cells only add transistors to every run
-set abc_rest "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;&get,-n;&dch,-f;&nf,-D,300;&put;topo;buffer,-N,8;stime,-p"
+set abc_rest [string map {"upsize,-D,300;dnsize,-D,300;" ""} $abc_script]
 abc -liberty $liberty {*}$dont_use -script $abc_rest
 opt_clean -purge
 

@@ -51,7 +51,7 @@ At tt, 20 columns read at 2.58 kohm and 4 at 2.67 kohm, and all 24 verify at 14.
 
 One whole-circuit read costs about 27 s of CPU: the thresholds bench at tt took 322 s of CPU for 11 reads and one parse of the circuit, and the access bench (one read, 33 ns) 57 s, of which about 20 s is the parsing and expansion of the kit models (each bench run alone by `signoff sim` at tt, with up to two other such runs on the machine at once, timed by /usr/bin/time). A run holds about 3.4 GB. The budget of 10 s per read is not met and stays on the pending list (see the notes Whole-circuit CPU time and Sign-off runs killed for memory, under doc/notes).
 
-The whole CI (`bash .ci/run` on a clean clone with an empty HOME) took 2950 s, 49 minutes, on 8 cores and 24 GB, with five simulations at a time. That is over the 30-minute aim; the thresholds bench, 15 runs with the mismatch samples, is half of it.
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME) took 2950 s, 49 minutes, on 8 cores and 24 GB, with five simulations at a time. A second whole run, on the later commit that only changed comments, documents and the form of the synthesis script (same sequencer netlist), took 3403 s, 57 minutes, with the same figures; in it the 12-minute verify_hold run started last and ran alone at the end. Both are over the 30-minute aim; the thresholds bench, 15 runs with the mismatch samples, is half of the CPU time.
 
 
 ## Running it

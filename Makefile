@@ -5,10 +5,10 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ullage.toml
 CORNER ?= tt
-# runs at a time: one a core, but at most one for each 4 GB of memory after 2 GB kept
-# free, because a whole-circuit run with the sequencer's transistors holds about 3.4 GB
-# once the kit models are expanded for its devices (5 on a machine of 8 cores and 24 GB)
-JOBS ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split()[1]); print(max(1, min(os.cpu_count(), (kb // 1048576 - 2) // 4)))")
+# runs at a time: one a core, but at most one for each 3.5 GB of memory after 2 GB kept
+# free, because a whole-circuit run with the sequencer's transistors holds about 3.3 GB
+# once the kit models are expanded for its devices (6 on a machine of 8 cores and 24 GB)
+JOBS ?= $(shell $(PYTHON) -c "import os; kb = int(open('/proc/meminfo').read().split()[1]); print(max(1, min(os.cpu_count(), (kb // 1048576 - 2) * 2 // 7)))")
 export TMPDIR := /tmp
 
 NETLIST := build/rtl/sequencer.spice
@@ -49,9 +49,13 @@ $(EXTRACTED): $(GDS) tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/slice.toml slice
 	$(PYTHON) tools/merge_fingers.py build/extracted/slice.spice $@
 
-# layout pictures in doc/, committed
+# layout pictures and datasheet plots in doc/, committed; RUN is a sign-off run folder
+# of signoff/ullage.toml and COMMIT the commit that it ran
+RUN ?= build/signoff/ullage
+COMMIT ?= $(shell git rev-parse --short HEAD)
 plots: $(GDS)
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) doc/plots.py $(RUN) --commit $(COMMIT)
 
 # generated array netlist
 array:
@@ -67,6 +71,9 @@ tests:
 	$(PYTHON) tests/test_benches.py
 	$(PYTHON) tests/test_merge_fingers.py
 	$(PYTHON) tests/test_crossings.py
+	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_flow.py
+	$(PYTHON) tests/test_plots.py
 
 # what CI runs: every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases by hand, with the kit's model files, and reported only faults
 they could show. Every finding changed the plan and none eased a limit. A second
-reading of the plan added cases 17 to 19, and a review of the first whole circuit
-added cases 20 to 26. The table gives each case, its severity,
+reading of the plan added cases 17 to 19, a review of the first whole circuit
+added cases 20 to 26, and the sequencer's own bench and flow added cases 27 and 28. The table gives each case, its severity,
 the fix, and the bench or run that covers it with its result where it has run.
 
 .. list-table::
@@ -240,3 +240,21 @@ the fix, and the bench or run that covers it with its result where it has run.
      - The program bench programs column 23 through the SL, VDD and VSS straps.
      - program row: 20.4 mA at ss, 85 C, VPGM 4.5 V (extracted slice, RTL
        sequencer, CI).
+   * - 27
+     - The sequencer kept one waiting request. A read and then a verify requested
+       during a program, or a verify requested at the edge where a waiting read
+       started, lost the verify, so COMP_EN stayed low and PFB reported a pass.
+     - Serious
+     - One read and one verify can wait together and run in the order they were
+       made (rtl/sequencer.sv). A request of a kind already waiting joins it.
+     - logic_bench: the sequencer against its reference model over every sequence
+       of the Operation section, the refused inputs, resets mid-sequence and 20000
+       random cycles from a fixed seed, 0 failures in 493725 checks (Icarus).
+   * - 28
+     - With the inputs held only up to the clock edge, the routed sequencer failed
+       hold by 0.42 ns at the slow corner, because the clock tree's 0.8 ns delay
+       that closes the 1 ns input set-up also eats the hold margin.
+     - Moderate
+     - The inputs are held 0.5 ns after the edge, given in the datasheet's pin
+       table and in flow/constraint.sdc.
+     - flow bench (stock OpenROAD flow, slow and fast corners, 5% derate).

@@ -30,42 +30,43 @@ module sequencer (
   logic pgm_release, pgm_switch, pgm_column, pgm_column_off, pgm_unswitch;
 
   logic        rd_last, pgm_last, pgm_rise_last;
-  logic        rd_pending, tm_pending;
+  logic        wait_read, wait_verify, verify_first;
   logic [4:0]  address;
   logic        data;
   logic        read_return;
   logic        read_clear_n;
+  logic        idle;
 
   // Keep every input within two gates of a flip-flop, because it is set up only
   // 1 ns before the clock. The terms below come from flip-flops alone and are kept
   // as nets, and synthesis maps them apart from the input logic.
-  (* keep *) logic idle, ready, ready_rise, idle_pending, busy_first, busy_pending;
+  (* keep *) logic ready, ready_rise, idle_pending, read_window, verify_window;
   (* keep *) logic pending_strong, pending_weak, hold_active, hold_strong, hold_weak;
-  (* keep *) logic hold_tm, wait_stay, compare_stay, sense_any;
-  (* keep *) logic pgm_hold, sl_pgm_step, pgm_active;
+  (* keep *) logic keep_read, keep_verify, wait_stay, compare_stay, sense_any;
+  (* keep *) logic pgm_hold, sl_pgm_step, pgm_active, stay_busy, busy_on_read, busy_on_pgm;
   (* keep *) logic [Columns-1:0] column_select;
 
-  assign idle = !(read_strong || read_sense || read_weak || read_settle || verify_sense ||
-                  compare_first || compare_second || compare_hold || read_wait ||
-                  pgm_release || pgm_switch || pgm_column || pgm_column_off || pgm_unswitch);
-
-  assign ready          = idle && !rd_pending;
+  assign ready          = idle && !(wait_read || wait_verify);
   assign ready_rise     = ready && !pgm_last;
-  assign idle_pending   = idle && rd_pending;
-  assign busy_first     = !idle && !rd_last;
-  assign busy_pending   = !idle && rd_pending;
-  assign pending_strong = idle_pending && !tm_pending;
-  assign pending_weak   = idle_pending && tm_pending;
+  assign idle_pending   = idle && (wait_read || wait_verify);
+  assign pending_weak   = idle && wait_verify && (verify_first || !wait_read);
+  assign pending_strong = idle && wait_read && !pending_weak;
+  assign keep_read      = wait_read && !pending_strong;
+  assign keep_verify    = wait_verify && !pending_weak;
+  assign read_window    = !ready && !rd_last && !pending_strong;
+  assign verify_window  = !ready && !rd_last && !pending_weak;
   assign hold_active    = idle_pending || read_strong || read_weak || read_settle;
   assign hold_strong    = pending_strong || read_strong;
   assign hold_weak      = pending_weak || read_weak || read_settle;
-  assign hold_tm        = rd_pending && tm_pending;
   assign wait_stay      = read_sense || read_wait;
   assign compare_stay   = verify_sense || compare_first || compare_second;
   assign sense_any      = read_sense || verify_sense;
   assign pgm_hold       = pgm_switch || pgm_column || pgm_column_off;
   assign sl_pgm_step    = pgm_release || pgm_switch;
   assign pgm_active     = pgm_switch || pgm_column;
+  assign stay_busy      = hold_active || compare_stay || pgm_hold;
+  assign busy_on_read   = idle || compare_hold || wait_stay;
+  assign busy_on_pgm    = pgm_release || ready_rise;
 
   // Decode the registered address and data, never the pins. The select is kept
   // apart from the last gate, so each column's enable is one AND of a settled select
@@ -115,6 +116,13 @@ module sequencer (
     end
   end
 
+  // Register idle instead of decoding it from the state, because the OR of 14 state
+  // bits is too slow at the slow corner. It is set exactly when no state bit will be.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) idle <= 1'b1;
+    else        idle <= !(stay_busy || (RD && busy_on_read) || (PGM && busy_on_pgm));
+  end
+
   // Sample the inputs at every edge
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -128,14 +136,18 @@ module sequencer (
     end
   end
 
-  // Latch a read request that cannot start yet, with its TM_EN
+  // Latch a request that cannot start yet: one read and one verify can wait, and run
+  // in the order they were made. A request of a kind already waiting joins it. A request
+  // at the edge where a waiting one starts waits too, unless it is of the same kind.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      rd_pending <= 1'b0;
-      tm_pending <= 1'b0;
+      wait_read    <= 1'b0;
+      wait_verify  <= 1'b0;
+      verify_first <= 1'b0;
     end else begin
-      rd_pending <= (busy_first && RD) || busy_pending;
-      tm_pending <= (!rd_pending && TM_EN) || hold_tm;
+      wait_read    <= keep_read || (RD && !TM_EN && read_window);
+      wait_verify  <= keep_verify || (RD && TM_EN && verify_window);
+      verify_first <= keep_verify && (!keep_read || verify_first);
     end
   end
 

@@ -72,7 +72,7 @@ That CI run took 34 min 15 s of wall time and 151.4 CPU-minutes (user plus syste
 
 ## Running it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in), Icarus Verilog, and Python 3 with NumPy and gdstk. Writing the layout pictures also needs the klayout module (`PYTHON_EXE`). The project also needs the sign-off tool `signoff`, which is installed on the build machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in), Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, and Python 3 with NumPy and gdstk. Writing the layout pictures also needs the klayout module (`PYTHON_EXE`). The project also needs the sign-off tool `signoff`, which is installed on the build machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -84,7 +84,10 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang built
 | `make check` | what CI runs: the above, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | every block bench at the five corners and the crossings, into doc/crossings.md |
 | `make coupling`, `make sl_one_column`, `make vref_wake` | the whole-circuit runs of design review findings 24, 10 and 13, outside CI |
-| `make plots` | the layout pictures in doc/ |
+| `make plots` | the layout pictures and the datasheet's plots in doc/, from a sign-off run folder (`RUN`, default build/signoff/ullage) |
+| `signoff sim signoff/ullage.toml model --corner tt` | the sensing model's bench at one corner (block runs, a three-read whole-circuit search, the read-fail rate) |
+| `python3 benches/logic.py sequencer`, `python3 benches/logic.py reset` | the sequencer against its reference model, and its reset test, in Icarus |
+| `python3 flow/run.py DIR` | the sequencer through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners, in folder DIR |
 
 ## Layout of the repository
 
@@ -92,10 +95,12 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang built
 |---|---|
 | spice/ | One subcircuit a file for the leaf blocks (slice, sl_driver, rwl_boost, sense_ref, match_keeper, por), the generated array, the row of slices for LVS, the top level, and the sequencer's RTL behind kit drivers |
 | rtl/, synth/ | The sequencer in SystemVerilog, its scalar-pin shell for co-simulation, its Yosys script and the writer of its transistor netlist |
+| flow/ | The sequencer's OpenROAD flow configuration, constraints and script |
+| model/ | The sensing model (sense.py) |
 | layout/ | The slice and row drawing script, and the script of the layout pictures |
-| benches/ | The bench fuse models, the whole-circuit decks, the threshold search, and under blocks/ one deck per leaf block |
+| benches/ | The bench fuse models, the whole-circuit decks, the threshold search, the model bench and its block decks, under blocks/ one deck per leaf block, and under logic/ the sequencer's reference model, bench and reset test |
 | tools/ | The array netlist writer, the finger merger and the crossing runner |
 | design/ | gm/ID and FO4 delay tables of the kit's devices, with their generator |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| doc/ | The design review table, the crossing table, layout pictures and notes on design failures |
+| doc/ | The datasheet, the design review table, the crossing table, the plots and their script, and notes on design failures |
 | tests/ | Tests of the measurement code, their small inputs in cases/, and the planted faults in faults/ |

@@ -1,8 +1,28 @@
 # ullage-fuse datasheet
 
-ullage-fuse stores 24 trim bits in electrical fuses. You program one bit at a time from VPGM and read the whole word from VDD. A blown fuse reads 1. The sensed threshold (the fuse resistance at which DOUT flips) is set by a kit poly-resistor load against the fuse, decided by a clocked comparator at VDD/2, so it follows the load resistor and not the transistor thresholds. The strong load gives the read threshold and the weak load, used in program-verify read, gives a threshold about five times higher. A fuse that passes verify can therefore drift down by that factor before it reads wrong.
+ullage-fuse is a 24-bit electrical-fuse one-time-programmable memory in SKY130 that holds the gain, offset and bias trim of an image sensor's column readout. You program one bit at a time from the program pin VPGM and read the whole word from VDD. A blown fuse reads 1.
 
-Thresholds are untrimmed. Every figure in this document names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The figures below were made before the slice was drawn, from the schematic with estimated wire loads, except where a paragraph names an extracted run. The README's results table holds the figures of the extracted slice.
+Each column has a large program NMOS (MN1) and a small read NMOS (MN2) on its fuse. A read pulls the bitline up through a kit poly-resistor load against the fuse, and a clocked comparator decides the bitline against VREF = VDD/2, so the sensed threshold (the fuse resistance at which DOUT flips) is a resistor ratio and does not follow the transistor thresholds. The strong load sets the read threshold. The weak load, used in program-verify read, sets a threshold about five times higher, so a fuse that passes verify can drift down by that factor before it reads wrong. In verify, a dynamic matchline compares the word with the program data and drives one pin, PFB. Thresholds are untrimmed.
+
+```
+ VPGM ──┬──────────────────┐                                      VDD
+        │            ┌─────┴─────┐ SL (shared fuse source line)
+        │            │ sl_driver ├─────┬────────┬─ ··· ─┬
+        │            └─────▲─────┘   fuse0    fuse1    fuse23
+        │                  │           │ X0     │ X1     │ X23
+ ┌──────┴──────────────────┴───────────┴────────┴────────┴─────────────────┐
+ │ slice x24: MN1, MN2, VPGM level shifter, bitline precharge, strong and  │
+ │ weak load, isolation devices, clocked comparator, SR latch, DOUT,       │
+ │ matchline leg                                                           │
+ └──▲──────────▲─────────────▲────────────▲──────────────┬─────────┬──────┘
+    │ VREF     │ RWL         │ controls   │ PD[23:0]     │ MATCH   │ DOUT[23:0]
+ ┌──┴───────┐ ┌┴──────────┐ ┌┴────────────┴───────┐  ┌───▼──────────┐
+ │ sense_ref│ │ rwl_boost │ │ sequencer (logic)   │  │ match_keeper ├──► PFB
+ └──────────┘ └───────────┘ └──▲──────────────────┘  └──────────────┘
+                               CLK RST_N RD TM_EN PGM A[4:0] DIN
+```
+
+The figures in this datasheet come from the clean-clone CI run of commit f42c046, unless a paragraph names another run. Every figure says whether it comes from the model, the schematic or the extracted slice.
 
 ## Pins
 
@@ -12,34 +32,145 @@ Thresholds are untrimmed. Every figure in this document names the run that made 
 | VPGM | supply | 4.5 to 5.5 V while programming | may be 0 V at any other time |
 | VSS | supply | 0 V | |
 | CLK | input | VDD | 200 MHz, rising edge |
-| RST_N | input | VDD | asynchronous, active low; clears PD and DOUT |
-| RD, TM_EN | input | VDD | set up 1 ns before a CLK rising edge; TM_EN with RD selects a verify read |
-| PGM | input | VDD | set up 1 ns before a CLK rising edge; its width sets the program time |
-| A[4:0], DIN | input | VDD | registered at the sampled rise of PGM |
+| RST_N | input | VDD | asynchronous, active low, clears PD and DOUT |
+| RD, TM_EN | input | VDD | set up 1 ns before a CLK rising edge and held 0.5 ns after it (TM_EN with RD selects a verify read) |
+| PGM | input | VDD | set up 1 ns before a CLK rising edge and held 0.5 ns after it, and its width sets the program time |
+| A[4:0], DIN | input | VDD | registered at the edge that samples PGM rising |
 | DOUT[23:0] | output | VDD | held until the next read or reset |
-| PFB | output | VDD | high for pass; valid from 10 ns after COMP_EN rises until RD or TM_EN is sampled low, and at least three clocks |
+| PFB | output | VDD | high for pass, valid from 10 ns after COMP_EN rises until RD or TM_EN is sampled low, and for at least three clocks |
 
-## Operation
+## Operating conditions
 
-**Read.** Hold RD high at a CLK rising edge E0 while the memory is idle. The bitlines are released, the strong load and the boosted read wordline turn on at E0, the comparators decide at E1, and DOUT is valid about 1.5 ns later. The load and the wordline turn off at the falling edge after E1. A held RD reads once, and the memory is idle again once RD is sampled low.
+| Parameter | Min | Max | Unit | Notes |
+|---|---|---|---|---|
+| VDD | 1.60 | 1.98 | V | |
+| VPGM while programming | 4.5 | 5.5 | V | |
+| VPGM at other times | 0 | 5.5 | V | reads work with VPGM at 0 V |
+| Junction temperature | -40 | 85 | C | |
+| CLK frequency | | 200 | MHz | every figure below is at 200 MHz |
+| Input setup to CLK rising | 1 | | ns | RD, TM_EN, PGM, A[4:0], DIN |
+| Input hold after CLK rising | 0.5 | | ns | RD, TM_EN, PGM, A[4:0], DIN |
+| Unblown fuse | 50 | 100 | ohm | bench fuse model |
+| Blown fuse | | | | tens of kohm (bench fuse model) |
+| DOUT load | | 20 | fF | plus one kit flip-flop input |
+| PFB load | | 0.5 | pF | |
 
-**Program-verify read.** Hold RD and TM_EN high together. The weak load is used and the comparators decide at E2, because the weak bitline settles more slowly. COMP_EN rises at E3, and the matchline compares DOUT with the program data register PD. PFB stays high if every bit matches and falls within 10 ns if any bit differs. RD and TM_EN are latched when sampled, so a pulse as short as one clock still runs the whole verify, and COMP_EN stays high for at least three clocks.
+## Timing
 
-**Program.** Set A and DIN and raise PGM. At the first edge that samples PGM high after it was low, DIN is written into PD[A] and, if the memory is idle and RD is not sampled at the same edge, the program starts. One clock apart, the source-line pull-down turns off, the source line is switched to VPGM, and the program NMOS of column A turns on if DIN is 1. When PGM is sampled low, these steps are undone in reverse order, one clock each. A and DIN may change once PGM has been sampled high, because the decoder uses their registered values.
+![Read, verify read and program of column 5, from the RTL sequencer in Icarus](timing.png)
 
-**Refused requests.** An address from 24 to 31 selects no column and leaves PD unchanged. A PGM that rises during a read or at the same edge as RD is refused until PGM is sampled low again. An RD raised during a program waits, and its read runs when the program has finished. While VDD is absent, an interlock holds every program gate low and the source-line switch off whatever VPGM does.
+The waveforms above come from the sequencer's RTL (rtl/sequencer.sv of commit f42c046) in Icarus, driven by doc/timing_tb.sv with every input changed half a clock before the edge that samples it.
 
-**Power-up.** VREF comes from an always-on divider on 12 pF of decoupling, half of it to VDD and half to VSS. A word read 0.5 to 12 us after a 100 ns supply ramp at ss came out right every time. VREF at SAEN was 3.5% low at 2 us and 0.81% low at 6 us, and it settled at 0.70% low from about 8 us on (vref_wake bench at ss, extracted slice, RTL sequencer). Wait at least 8 us after VDD is stable before a read whose threshold must hold to the figures below.
+**Read.** Hold RD high at a CLK rising edge E0 while the memory is idle. At E0 the bitline precharge (BLPRE) is released, the strong load (STRONG_N) and the boosted read wordline (RWL_EN) turn on, and at E1 SAEN strobes the comparators, whose SR latches set DOUT. The load and the wordline turn off at the falling edge after E1, so DOUT is decided before the bitline collapses. A held RD reads once, and the memory is idle again once RD is sampled low. DOUT is valid 12.1 ns after RD rises at the slow corner (access row).
+
+**Program-verify read.** Hold RD and TM_EN high together. The weak load (WEAK_N) is used, and SAEN strobes at E2 because the weak bitline settles more slowly. COMP_EN rises at E3, and the matchline compares DOUT with the program data register PD. PFB stays high if every bit matches and falls within 10 ns if any bit differs. RD and TM_EN are latched when sampled, so a request as short as one clock still runs the whole verify, and COMP_EN stays high for at least three clocks.
+
+**Program.** Set A and DIN and raise PGM. At the first edge that samples PGM high after it was low, A and DIN are registered, and DIN is written into PD[A] one clock later. If the memory is idle and RD is not sampled at the same edge, the program starts. One clock apart, the source-line pull-down turns off (SL_PD), the source line is switched to VPGM (SL_PGM), and the program NMOS of column A turns on (PGM_COL) if DIN is 1. When PGM is sampled low, these steps are undone in reverse order, one clock each. The program time is the width of PGM. No blow time is given here, because the fuse is a bench model. A and DIN may change once PGM has been sampled high, because the decoder uses their registered values.
+
+| Timing | Value | Figure in run f42c046 |
+|---|---|---|
+| RD to valid DOUT, 1.60 V, ss, -40 C | at most 20 ns | 12.1 ns |
+| SAEN after E0, read | 1 clock | |
+| SAEN after E0, verify read | 2 clocks | |
+| PFB fall after COMP_EN, one flipped bit | at most 10 ns | 2.59 ns (ss) |
+| PFB with a matched word, over 1 us at ff, 85 C | at least 0.9 VDD | 0.999 VDD |
+
+**Refused requests.** An address from 24 to 31 selects no column and leaves PD unchanged. A PGM that rises during a read or at the same edge as RD is refused until PGM is sampled low again. An RD raised during a program or a read waits, and its read runs when the memory is idle. One read and one verify request can wait together, and they run in the order you made them. A second request of a kind that is already waiting joins it. Note that every sampled rise of PGM writes PD[A], so a refused program fails its verify.
+
+## Results
+
+The whole-circuit rows run on ullage_top with the bit slice as drawn by layout/slice.py and extracted by Magic with its wiring capacitance, in all 24 columns with the SL, VDD and VSS strap resistance between them. The other blocks (sl_driver, rwl_boost, sense_ref, match_keeper, por) are schematics with estimated wire loads, which is why the sign-off table calls each figure "met on the schematic". The Logic column says how the sequencer was simulated. RTL is its SystemVerilog in Icarus through ngspice's d_cosim behind kit output buffers, and cells is its kit standard-cell netlist as transistors. The sign-off of signoff/ullage.toml in run f42c046 ended SIGNOFF OPEN, with every open row on the pending list.
+
+| Row | Limit | Typical (tt) | Worst | At | Source | Logic |
+|---|---|---|---|---|---|---|
+| function (pattern bench) | 0 wrong bits | 0 | 0 | every corner | extracted slice | RTL |
+| read_threshold | 1 to 5 kohm | 2.52 to 2.54 kohm | 2.05 / 3.05 kohm | fs / ss | extracted slice | RTL |
+| read_threshold_mismatch | 1 to 5 kohm | | 2.84 / 3.19 kohm | ss, 85 C / ss, -40 C | extracted slice | RTL |
+| verify_threshold | 8 to 20 kohm | 14.1 to 14.2 kohm | 11.5 / 17.4 kohm | fs / sf | extracted slice | RTL |
+| verify_threshold_mismatch | 8 to 20 kohm | | 15.3 / 17.4 kohm | ss, -40 C / ss, 85 C | extracted slice | RTL |
+| program_current | at least 15 mA | | 20.4 mA | ss, 85 C, VPGM 4.5 V, column 23 | extracted slice | RTL |
+| slice_program_current | at least 15 mA | | 20.7 mA | ss, 85 C, one slice | extracted slice | none |
+| access_time | at most 20 ns | | 12.1 ns | ss | extracted slice | cells |
+| pfb_fall | at most 10 ns | 1.64 ns | 2.59 ns | ss | extracted slice | RTL |
+| pfb_hold | at least 0.9 VDD | | 0.999 VDD | ff | extracted slice | RTL |
+| read_energy | at most 400 pJ | 236 pJ | | tt | extracted slice | cells |
+| powerup (fuse current) | at most 1 mA | 0.0070 mA | 0.0149 mA | ss | extracted slice | cells |
+| powerup_vpgm_idle | at most 100 uA | 4.2 uA | 6.8 uA | fs | extracted slice | cells |
+| model_agreement | at most 10% | | not measured | | model | |
+| read_fail_rate (stretch) | below 10 ppm | | not measured | | model | |
+
+The model rows were not measured because run f42c046 predates the model bench. The slice_program_current row comes from signoff/slice.toml, in which the slice also has zero DRC errors and an LVS match (93 devices), and the row of 24 slices an LVS match (2232 devices).
+
+## Thresholds over corners and temperature
+
+![Read and verify thresholds of every column at each corner and each ss mismatch sample, run f42c046](thresholds.png)
+
+Each corner runs at its own supply and temperature (tt 1.80 V, 25 C; ss 1.60 V, -40 C; ff 1.98 V, 85 C; fs 1.60 V, -40 C; sf 1.60 V, 85 C). The mismatch runs are five fixed-seed samples at ss and 1.60 V at each end of the temperature range. The dashed lines are the specification's limits.
+
+| Run | Read threshold | Verify threshold | Verify over read |
+|---|---|---|---|
+| tt | 2.52 to 2.54 kohm | 14.1 to 14.2 kohm | 5.6 |
+| ss | 3.05 kohm | 15.4 to 15.9 kohm | 5.0 to 5.2 |
+| ff | 2.12 to 2.14 kohm | 12.1 to 12.2 kohm | 5.7 |
+| fs | 2.05 to 2.07 kohm | 11.5 to 11.6 kohm | 5.6 |
+| sf | 3.02 to 3.03 kohm | 17.2 to 17.4 kohm | 5.7 |
+| ss, -40 C, 5 samples | 2.86 to 3.19 kohm | 15.3 to 16.8 kohm | 5.1 to 5.6 |
+| ss, 85 C, 5 samples | 2.84 to 3.07 kohm | 16.3 to 17.4 kohm | 5.5 to 6.0 |
+
+The read threshold follows the poly resistor's corner, lowest with low resistors (ff, fs) and highest with high ones (ss, sf). The verify threshold rises by about 7% from -40 to 85 C at ss, while the read threshold hardly moves. Every column's verify threshold is at least 5.0 times its read threshold.
+
+Each threshold is found by a search of six reads, and DOUT brackets it to within 1.26% at ss (0.04 to 0.44% at the other corners). In the mismatch samples at -40 C the bracket is up to 3.5% wide, and 19 of 240 read and verify thresholds were not bracketed by DOUT, as were 3 verify thresholds at sf. These are drawn hollow in the plot, and their values are the search's own estimates. Two effects outside CI also move the threshold, and both are listed as open. A column's threshold moves by up to 2.45% at ff with its neighbours at 30 kohm and by 5.5% at ss in a read 15 ns after a read, against 2% (make coupling, extracted slice, RTL sequencer). VREF at SAEN settles 0.70% below VDD/2 at ss (make vref_wake), against 0.5%.
+
+## Program current
+
+The program NMOS of column 23, the column farthest from sl_driver, drives 20.4 mA into a 100 ohm fuse at VPGM 4.5 V, ss, 85 C, through the SL, VDD and VSS straps (program row, extracted slice, RTL sequencer). An unselected neighbour carried 0.07 uA in the same run. One extracted slice with the schematic sl_driver gives 20.7 mA under the same conditions (slice_program_current).
+
+## PFB
+
+With one flipped bit, PFB falls 1.31 ns (ff) to 2.59 ns (ss) after COMP_EN rises (verify_flip at each corner, with a verify request of two clocks). With a matched word held in verify for 1 us at ff, 85 C, PFB stays at 0.999 VDD, because the latch-back keeper holds MATCH against the leakage of the 24 legs (verify_hold).
+
+## Read energy
+
+One read of an unblown word takes 236 pJ from the supplies at tt, 1.80 V, 25 C (energy bench, extracted slice, sequencer as cells).
+
+## Power-up and wake time
+
+While VDD is absent, an interlock holds every program gate low and the source-line switch off whatever VPGM does, and a power-on reset in the VDD domain holds the sequencer in reset until VDD is valid. With every fuse at 75 ohm, ramps of 100 ns and 10 us in either order, and RST_N low or high, the largest fuse current during power-up was 0.0149 mA at ss (powerup row, sequencer as cells). With the dangerous register states forced at VDD 1.0 V it was 0.0049 mA at fs (powerup_forced). VPGM drew at most 7.0 uA once both supplies were up.
+
+VREF comes from an always-on divider on 12 pF of decoupling, half of it to VDD and half to VSS. A word read 0.5 to 12 us after a 100 ns supply ramp at ss came out right every time. VREF at SAEN was 3.5% low at 2 us and 0.81% low at 6 us, and it settled at 0.70% low from about 8 us on (make vref_wake at ss, extracted slice, RTL sequencer, recorded with commit f42c046). Wait at least 8 us after VDD is stable before a read whose threshold must hold to the figures above.
+
+## Read-fail rate
+
+The sensing model (model/sense.py) takes its parameters from block simulations at each corner and integrates a log-normal blown population below the read threshold. The population of the specification has a median of 20 kohm and a sigma of ln R of 0.3. doc/plots.py draws the model's rate against the population's median, one curve per corner, into doc/read_fail.png from the model bench's log. The noise term of the threshold spread is an estimate from a .noise run of one column while it samples, because ngspice has no periodic noise analysis and its devices are silent in transient. Run f42c046 predates the model bench, so neither the rate nor the plot is available yet (see the results table, row read_fail_rate).
+
+## Layout
+
+![The bit slice](slice.png) ![The left end of the row of 24 slices](slice_row_end.png)
+
+The bit slice is drawn by layout/slice.py at a column pitch of 25 um and is 177.7 um tall, 4443.5 um² in run f42c046. The row of 24 slices with a dummy end cell at each side is 612 um long and 108,777 um² (0.109 mm²). MN1 and its level shifter sit in a guard ring of their own, and the SL, VDD and VSS straps run on met5 across the row. The fuse link is a bench model and is not drawn, and its two ends are the slice's SL strap and pin X. sl_driver, rwl_boost, sense_ref, match_keeper, por and the sequencer are not drawn yet, so the area of the whole memory is not known.
+
+## Regenerating the plots
+
+doc/thresholds.png, doc/read_fail.png and doc/timing.png are written by doc/plots.py. Give it the sign-off run folder of signoff/ullage.toml and the commit of that run, which it prints in each title. The timing plot uses rtl/sequencer.sv of the tree that holds the run folder, unless you name another file with --rtl.
+
+```
+python3 doc/plots.py build/signoff/ullage --commit f42c046
+```
+
+The script writes every plot that it can and exits with an error naming each plot that it could not make (the read-fail plot until the model bench has run). tests/test_plots.py tests its parsing of the logs and of the VCD.
 
 ## Changes from the original design
 
-The design follows the dual-port cell, variable pull-up load and dynamic pseudo-NMOS matchline of the 24-bit eFuse memory described in Design of High-Reliability eFuse OTP Memory for PMICs (Journal of the Korea Institute of Information and Communication Engineering, vol. 16, no. 7, 2012), sections II and III. That design runs from one 4.5 to 5.5 V supply in a 0.35 um BCD process. The changes below follow from reading at 1.60 to 1.98 V in SKY130.
+The design follows the dual-port cell, the variable pull-up load and the dynamic pseudo-NMOS matchline comparator of the 24-bit eFuse memory described in Design of High-Reliability eFuse OTP Memory for PMICs (Journal of the Korea Institute of Information and Communication Engineering, vol. 16, no. 7, 2012), section II. That design runs from one 4.5 to 5.5 V supply, with 5 V devices only, in a 0.35 um BCD process. The changes below follow from reading at 1.60 to 1.98 V in SKY130.
 
-| Change | Reason |
-|---|---|
-| Separate read supply (VDD) and program pin (VPGM) | The read runs from the 1.8 V core supply of the image sensor, while programming needs 4.5 to 5.5 V |
-| Read wordline bootstrapped to about twice VDD | The thick-oxide thresholds (near 0.95 V at ss, -40 C) leave the read NMOS with too little overdrive at 1.60 V |
-| Clocked comparator against VDD/2 in place of a sense inverter | A thick-oxide inverter cannot resolve a bitline near 0.8 V at 1.60 V within a clock, and its trip point moves with process. The comparator turns the threshold into a resistor ratio |
-| Isolation devices in front of 1.8 V comparators | Only g5v0d10v5 devices touch the fuse and the bitline, and no 1.8 V device sees more than VDD |
-| Source-line pull-down driven from VDD, with a VDD-absent interlock | Reads must work with VPGM at 0 V, and no fuse may carry current while VDD ramps |
-| Registered address and data, latched read requests | A and DIN may change as PGM falls without sending current through another fuse, and a short verify request always shows its result on PFB |
+| Change | Original (section II) | Reason |
+|---|---|---|
+| Separate read supply (VDD, 1.60 to 1.98 V) and program pin (VPGM, 4.5 to 5.5 V) | one supply, 5.5 V to program and 4.5 to 5.5 V to read | The read runs from the image sensor's 1.8 V core supply, while programming needs 4.5 to 5.5 V |
+| g5v0d10v5 devices on the fuse, bitline and VPGM domain, 1.8 V devices only behind isolation devices | 5 V devices everywhere | Only thick-oxide devices stand VPGM, and no 1.8 V device sees more than VDD because SB is held at VSS whenever RWL is low |
+| Read wordline bootstrapped to about twice VDD by rwl_boost | RWL at 0.67 VDD | The thick-oxide thresholds (near 0.95 V at ss, -40 C) leave MN2 too little overdrive at 1.60 V |
+| Clocked comparator against VREF = VDD/2 from an always-on divider, with an SR latch | DOUT buffer that senses the bitline after SAENb | A thick-oxide sense stage cannot resolve a bitline near 0.8 V at 1.60 V within a clock, and its trip point moves with process. The comparator turns the threshold into a resistor ratio |
+| Kit poly-resistor loads with PMOS switches, verify threshold 5.0 to 6.0 times the read threshold | PMOS loads MP1 and MP2, verify 8 to 15 kohm and read 2 to 5 kohm over corners (section III) | A resistor load holds the ratio over process and temperature, and the wider ratio leaves more margin for a fuse that drifts down after verify |
+| Source-line pull-down driven from VDD, an interlock that clears every VPGM level shifter while VDD is absent, and a power-on reset | none described | Reads must work with VPGM at 0 V, and no fuse may carry current while the supplies ramp in either order or from any register state |
+| A and DIN registered at the sampled rise of PGM, programs started only on a PGM rise, read requests latched | A[4:0] decoded directly, DIN held in a level-sensitive latch | A and DIN may change as PGM falls without sending current through another fuse, a refused program cannot start late, and a short verify request always shows its result on PFB |
+
+The original's layout is 289.9 um by 163.65 um (0.0475 mm²) for the whole memory (section III). The drawn row of slices alone is larger, because the thick-oxide program NMOS and the comparator, isolation devices and resistor loads of each column take a 25 um pitch.

@@ -37,13 +37,13 @@ XLOAD dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 + dout12 dout13 dout14 dout15 dout16 dout17 dout18 dout19 dout20 dout21 dout22 dout23 vbuf dout_loads
 CPFB pfb 0 0.5p
 
-* start the registers set: SL switch (x259), program column (x249) and data (x208); the
-* SL pull-down (x258) is set by its own reset, and the address resets to column 0
-* The instance names are those that make netlist writes into build/rtl/sequencer.spice.
-* Each is forced on its slave latch, which holds while the clock is low.
-.ic v(xtop.xseq.x259.a_1108_47#)=1.0 v(xtop.xseq.x259.a_1283_21#)=0
-.ic v(xtop.xseq.x249.a_1108_47#)=1.0 v(xtop.xseq.x249.a_1283_21#)=0
-.ic v(xtop.xseq.x208.a_1108_47#)=1.0 v(xtop.xseq.x208.a_1283_21#)=0
+* start the registers set: SL switch, program column and data; the SL pull-down is set
+* by its own reset, and the address resets to column 0
+* make netlist names each flip-flop after its output (xff_sl_pgm and so on). Each is
+* forced on its slave latch, which holds while the clock is low.
+.ic v(xtop.xseq.xff_sl_pgm.a_1108_47#)=1.0 v(xtop.xseq.xff_sl_pgm.a_1283_21#)=0
+.ic v(xtop.xseq.xff_pgm_column.a_1108_47#)=1.0 v(xtop.xseq.xff_pgm_column.a_1283_21#)=0
+.ic v(xtop.xseq.xff_data.a_1108_47#)=1.0 v(xtop.xseq.xff_data.a_1283_21#)=0
 
 .control
 set num_threads=1

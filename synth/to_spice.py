@@ -147,7 +147,12 @@ def main():
                 pins.append(f"nc{number}_{pin}")
             else:
                 fail(f"cell {name} ({kind}) leaves its input {pin} unconnected")
-        lines.append(f"x{number} " + " ".join(pins) + f" {kind}")
+        # flip-flops are named after their output, so that a bench can reach their latches
+        # whatever order synthesis gives the cells
+        label = f"x{number}"
+        if "__df" in kind and "Q" in connections:
+            label = "xff_" + net(connections["Q"][0], f"cell {name} pin Q")
+        lines.append(f"{label} " + " ".join(pins) + f" {kind}")
         counts[kind] = counts.get(kind, 0) + 1
 
     # Assemble the subcircuit

@@ -13,6 +13,9 @@ Each figure is the CPU time (user plus system) of one `signoff sim` run of one b
 | Parallel fingers of the extracted slice merged (152 devices to 93, 531 capacitors kept) | pattern, tt, extracted slice | 910 s, 2.46 GB | 690 s, 1.66 GB |
 | Largest time step of the power-up transient 50 ns instead of 10 ns | powerup, tt | 553 s | 194 s |
 | DOUT loads as a kit inverter's input | | not measured alone | |
+| Largest time step of the threshold search 1 ns instead of 250 ps | thresholds, tt | 215 s | 208 s, figures within 0.03%; not adopted, 3% saved |
+| Read slots of the threshold search 20 ns instead of 30 ns | thresholds, ss | 215 s at tt | the read after each verify then starts in the next slot, and the run stops; not adopted |
+| Model bench: three 20 ns reads of the whole circuit, read-path runs of 12 slices, load-branch ramps at a 4 ns step | model, tt | 191 s (three 30 ns reads, 1 ns step) | about 190 s with the second read-path run added |
 
 The pattern run before the finger merge also spent 992 s of system time, because the machine was short of memory at the time, so its user time (910 s) is the figure compared. The access bench with the kit-cell sequencer held 4.3 GB on the unmerged extracted slice. The power-up bench's peak fuse current was 0.011 mA with the 10 ns step and 0.006 mA with the 50 ns step, both far below the 0.1 mA of the plan, so the longer step was kept.
 

@@ -21,7 +21,8 @@ SEED = 7
 # offset that the slices share in each mode, and with it, for the spread of the read offset
 SHARED_PLAN = [("read", 3), ("verify", 3)]
 MISMATCH_PLAN = [("read", 5)]
-SLOT = {"read": 10e-9, "verify": 15e-9}
+# SAEN for a whole clock, then a clock in which the comparators reset
+SLOT = {"read": 15e-9, "verify": 20e-9}
 # first read of each mode: the slices spread over this range, which holds every corner's
 # thresholds, with neighbouring slices 8 to 9% apart
 BLOCK_SPREAD = {"read": (1400.0, 3600.0), "verify": (8000.0, 20000.0)}
@@ -150,7 +151,7 @@ def control_sources(slots):
             f"VRWLEN rwl_en_s 0 {pwl(window, '{vdd}', '0')}",
             "VSTRS strong_s 0 " + pwl(lambda m, s: window(m, s) if m == "read" else (None, None), "0", "{vdd}"),
             "VWEAKS weak_s 0 " + pwl(lambda m, s: window(m, s) if m == "verify" else (None, None), "0", "{vdd}"),
-            "VSAENS saen_s 0 " + pwl(lambda m, s: (s + SAEN_AFTER[m], window(m, s)[1]), "{vdd}", "0")]
+            "VSAENS saen_s 0 " + pwl(lambda m, s: (s + SAEN_AFTER[m], s + SAEN_AFTER[m] + PERIOD), "{vdd}", "0")]
 
 
 def probit_fit(pairs, step=0.0005):

@@ -81,4 +81,28 @@ RF11 sl x11 {rfuse11}
 XS11 x11 vdd vpgm 0 rwl blpre strong_n weak_n saen dclr pgm_col clr_hv pd comp_en match vref dout11 slice
 XL11 dout11 0 0 vdd vdd q11 sky130_fd_sc_hd__inv_1
 CL11 dout11 0 20f
+
+* Load RWL with the wordline devices and wiring of the 12 columns that are not simulated
+* here, because the booster drives 24 in the array and its level sets MN2's resistance.
+* Their channels sit at mid-rail, as in a read.
+.subckt rwl_share RWL MID VSS
+XMN2 MID RWL MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+XNISB MID RWL MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNISR MID RWL MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wiring of one slice's RWL, from its extraction
+CW RWL VSS 10.4f
+.ends rwl_share
+VMID mid 0 {vdd / 2}
+XSH0 rwl mid 0 rwl_share
+XSH1 rwl mid 0 rwl_share
+XSH2 rwl mid 0 rwl_share
+XSH3 rwl mid 0 rwl_share
+XSH4 rwl mid 0 rwl_share
+XSH5 rwl mid 0 rwl_share
+XSH6 rwl mid 0 rwl_share
+XSH7 rwl mid 0 rwl_share
+XSH8 rwl mid 0 rwl_share
+XSH9 rwl mid 0 rwl_share
+XSH10 rwl mid 0 rwl_share
+XSH11 rwl mid 0 rwl_share
 .end

@@ -183,3 +183,26 @@ def shared_resistance(columns, mode, offset):
         raise ValueError(f"the spread read of {mode} mode does not straddle {1000 * offset:+.2f} mV")
     (g1, u1), (g2, u2) = below[-1], above[0]
     return math.exp(u1 + (u2 - u1) * (offset - g1) / (g2 - g1))
+
+
+def aim_interval(low, high, bias):
+    """Offsets over which the third read of a mode spreads the columns: the interval that
+    the decisions leave, and the same interval moved back by how far the placed read
+    landed from its aim. The placed read misses through VREF moving between reads, which
+    repeats in the third read, or through the spread points themselves, which does not."""
+    if not low < high:
+        raise ValueError(f"offset interval {1000 * low:+.2f} to {1000 * high:+.2f} mV is empty")
+    return min(low, low - bias), max(high, high - bias)
+
+
+def clear_of(target, decided, margin):
+    """Move a column's next SB - VR off its own earlier decisions (value, DOUT): a read
+    within margin of one repeats it, and two reads that close can disagree. The target
+    steps past the nearest decision to the side that it left open, above a 0 and below a 1."""
+    if not decided:
+        return target
+    value, dout = min(decided, key=lambda pair: abs(pair[0] - target))
+    if abs(target - value) < margin:
+        return value - margin if dout else value + margin
+    return target
+

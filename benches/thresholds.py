@@ -13,13 +13,16 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngspice_session import Session, SimulationError, crossing, value_at  # noqa: E402
-from search import MODES, Column, common_offset, decisions, shared_bracket, shared_resistance  # noqa: E402
+from search import (MODES, Column, aim_interval, clear_of, common_offset, decisions, shared_bracket,  # noqa: E402
+                    shared_resistance)
 
 COLUMNS = 24
 PERIOD = 5e-9
 FIRST_SLOT = 5e-9
 # step in SB - VR across the last decision, 0.45% of a read threshold at tt
 STEP = 0.004
+# least distance in SB - VR of a read from the column's own earlier decisions
+MARGIN = 0.00025
 # first read of a mode: the columns spread over this range, which holds the thresholds
 # of every corner with room to spare
 SPREAD = {"read": (1400.0, 4000.0), "verify": (8000.0, 22000.0)}
@@ -216,14 +219,18 @@ def interleave(state, mode, bias):
     """Third read of a mode: the columns' SB - VR spread evenly over the offset interval
     that every decision so far leaves, in a scrambled order, so that together they cut it
     into 24 and each column's own decision still counts for itself. bias is how far the
-    second read landed from where it was placed, on average: VREF and VR drift between
-    reads, so every target is moved back by it."""
+    second read landed from where it was placed, on average, and the interval is widened
+    back by it."""
     interval = shared_bracket(state.values(), mode, spread=True)
     if interval is None:
         raise ValueError(f"the decisions of {mode} mode do not bound the shared offset")
-    low, high = interval
-    print(f"{mode}: shared offset between {1000 * low:+.2f} and {1000 * high:+.2f} mV", file=sys.stderr)
-    return {k: low + (high - low) * (rank(k) + 0.5) / COLUMNS - bias for k in state}
+    print(f"{mode}: shared offset between {1000 * interval[0]:+.2f} and {1000 * interval[1]:+.2f} mV", file=sys.stderr)
+    low, high = aim_interval(*interval, bias)
+    targets = {}
+    for k, column in state.items():
+        decided = [(value, 1) for value in column.ones[mode]] + [(value, 0) for value in column.zeros[mode]]
+        targets[k] = clear_of(low + (high - low) * (rank(k) + 0.5) / COLUMNS, decided, MARGIN)
+    return targets
 
 
 def search(bench, slots, columns, fixed, start=None):

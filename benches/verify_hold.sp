@@ -19,7 +19,9 @@ RPGS vpgm_s vpgm 1
 VBUF vbuf 0 {vdd}
 
 * pins: RD and TM_EN held for the whole compare
-VCLK clk_s 0 pulse(0 {vdd} 2.45n 0.1n 0.1n 2.4n 5n)
+* The clock stops after twelve cycles, once COMP_EN is up, so the hold takes long
+* steps. With the sequencer as RTL it loads nothing analog but its pin buffer.
+VCLK clk_s 0 pulse(0 {vdd} 2.45n 0.1n 0.1n 2.4n 5n 12)
 VRST rst_n_s 0 pwl(0 0 5n 0 5.1n {vdd})
 VREQ req_s 0 pwl(0 0 10n 0 10.1n {vdd})
 VLOW low_s 0 0
@@ -38,7 +40,7 @@ CPFB pfb 0 0.5p
 .control
 set num_threads=1
 save v(vdd) v(xtop.xcore.comp_en) v(pfb)
-tran 500p 1040n
+tran 500p 1040n 0 5n
 let half = v(vdd)[0] / 2
 let rise = -1e30
 let lowest = -1e30

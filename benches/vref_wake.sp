@@ -91,8 +91,10 @@ while n < 8
   let saen = -1e30
   meas tran saen when v(xtop.xcore.saen)=$&half rise=1 from=$&start to=$&finish
   let vref = -1e30
+  let supply = -1e30
   let before = saen - 50p
   meas tran vref find v(xtop.xcore.vref) at=$&before
+  meas tran supply find v(vdd) at=$&before
   let errors = 0
   let sample = start + 35n
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
@@ -102,15 +104,19 @@ while n < 8
       let errors = errors + 1
     end
   end
-  if (saen lt -1) | (vref lt -1)
+  if (saen lt -1) | (vref lt -1) | (supply lt -1)
     echo "read at $&start s: unmeasured"
     let settled = 0
     let wake = -1e30
     break
   end
-  let error_pct = 100 * (vref - half) / half
+  * The comparators weigh VREF against a bitline divided from VDD as it is at that
+  * moment, read current included, so VREF is judged against that VDD. The error
+  * against VDD before the read is printed too.
+  let error_pct = 100 * (vref - supply / 2) / (supply / 2)
+  let idle_pct = 100 * (vref - half) / half
   let start_us = start * 1e6
-  echo "read at $&start_us us: vref_error_pct = $&error_pct, bit_errors = $&errors"
+  echo "read at $&start_us us: vref_error_pct = $&error_pct, against idle VDD $&idle_pct, bit_errors = $&errors"
   if (abs(error_pct) le 0.5) & (errors = 0)
     if settled = 0
       let wake = start_us

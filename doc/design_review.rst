@@ -119,10 +119,13 @@ the fix, and the bench or run that covers it with its result where it has run.
        time goes in the datasheet.
      - make vref_wake: reads of a word with its 1 bits at 4 kohm, 0.5, 1, 2, 4,
        6, 8, 10 and 12 us after a 100 ns supply ramp at ss (extracted slice, RTL
-       sequencer). Every read gave the right word. VREF at SAEN was 9.7%, 6.8%,
-       3.5%, 1.27% and 0.81% low at the first five and then settled at 0.70% low
-       (0.71%, 0.70% and 0.69% at 8, 10 and 12 us), so it settles within about
-       8 us but to a level outside the plan's 0.5%. Listed in signoff/pending.
+       sequencer, SAEN held for a whole clock). Every read gave the right word.
+       Against VDD at the same moment, VREF at SAEN was 9.2%, 6.2%, 2.9%, 0.69%
+       and 0.23% low at the first five reads and 0.14%, 0.12% and 0.11% low at
+       8, 10 and 12 us, so the wake time is 6 us. Against VDD before the read,
+       which the read current pulls 0.58% down through the bench's 1 ohm supply,
+       the same reads settle at 0.69% low (note VREF judged against the idle
+       supply in the wake-time run).
    * - 14
      - A refused request could not be seen, so a verify could pass when none ran.
      - Serious
@@ -215,11 +218,13 @@ the fix, and the bench or run that covers it with its result where it has run.
        read pulls VDD down.
      - make coupling (columns 0 and 23 with the other columns at 75 ohm and
        30 kohm, and a read straight after a read, at ss and ff; extracted slice,
-       RTL sequencer). Not met: the largest shift is 2.45% at ff (column 23, read,
-       neighbours at 30 kohm) and 5.5% at ss (column 0, a read 15 ns after a read),
-       against 2%. At ss the brackets themselves are up to 1.3% wide. The block
-       bench gives 2.24% at fs, 85 C with low resistors (doc/crossings.md). Listed
-       in signoff/pending.
+       RTL sequencer). Before the repair of row 29 the largest shift was 2.45% at
+       ff and 5.5% at ss (a read 15 ns after a read). With SAEN held for a whole
+       clock the read after a read moves by at most 0.90%, and the neighbours'
+       data by up to 2.02% at ss and 2.66% at ff (column 23, read, neighbours at
+       30 kohm), with brackets up to 0.64% wide. Not met against 2%, listed in
+       signoff/pending. The neighbours' read current moves SL and VDD, which the
+       plan budgets apart (at most 6% from SL).
    * - 25
      - There was no power-on reset, so with RST_N high the flip-flops' power-up
        state could short VPGM to VSS or program a fuse.
@@ -258,3 +263,15 @@ the fix, and the bench or run that covers it with its result where it has run.
      - The inputs are held 0.5 ns after the edge, given in the datasheet's pin
        table and in flow/constraint.sdc.
      - flow bench (stock OpenROAD flow, slow and fast corners, 5% derate).
+   * - 29
+     - At ss a comparator with a few millivolts on its inputs had not resolved
+       when SAEN fell half a clock after it rose, so its SR latch kept the previous
+       read's value and the threshold followed the read before.
+     - Serious
+     - SAEN stays high for a whole clock (rtl/sequencer.sv). The comparators hold
+       their sampled inputs, so the bitline may collapse at the falling edge as
+       before.
+     - thresholds bench at ss (extracted slice, RTL sequencer): the widest bracket
+       went from 1.26% to 0.08%, and the model bench's offset sigma at ss from
+       11.5 to 3.0 mV. logic_bench: 0 failures against the reference model with
+       the new SAEN.

@@ -202,14 +202,19 @@ module sequencer (
       STRONG_N <= 1'b1;
       WEAK_N   <= 1'b1;
       RWL_EN   <= 1'b0;
-      SAEN     <= 1'b0;
     end else begin
       BLPRE    <= !((idle && RD) || hold_active);
       STRONG_N <= !((ready && RD && !TM_EN) || hold_strong);
       WEAK_N   <= !((ready && RD && TM_EN) || hold_weak);
       RWL_EN   <= (idle && RD) || hold_active;
-      SAEN     <= read_strong || read_settle;
     end
+  end
+
+  // Hold SAEN for a whole clock. The comparators hold their inputs, so they may
+  // resolve after the bitlines collapse, and at ss a small input needs most of it.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) SAEN <= 1'b0;
+    else        SAEN <= read_strong || read_settle;
   end
 
   // Clear DOUT while reset is asserted

@@ -16,7 +16,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import thresholds  # noqa: E402
 from ngspice_session import Session, SimulationError, crossing, value_at  # noqa: E402
-from search import Column, Divider, common_offset, shared_bracket, shared_resistance  # noqa: E402
+from search import Column, Divider, aim_interval, clear_of, common_offset, shared_bracket, shared_resistance  # noqa: E402
 
 WORD = [0, 0, 1, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1]
 BLOWN = [k for k in range(24) if WORD[k]]
@@ -206,6 +206,24 @@ def test_offsets():
     expect("common offset is None while every decision is a 1",
            common_offset([spread_column([read(2800.0, True), read(2900.0, True)])], "read") is None)
     expect("common offset is None without spread reads of that mode", common_offset([low], "verify") is None)
+
+    # third read's interval, widened back by the placed read's miss, either sign
+    for bias, expected in ((0.004, (-0.003, 0.002)), (-0.004, (0.001, 0.006))):
+        found = aim_interval(0.001, 0.002, bias)
+        expect(f"aim interval holds both the decided interval and its shift ({1000 * bias:+.0f} mV)",
+               close(found[0], expected[0], 1e-12) and close(found[1], expected[1], 1e-12), f"got {found}")
+    expect("aim interval without a miss is the decided one", aim_interval(0.001, 0.002, 0.0) == (0.001, 0.002))
+    expect("aim interval refuses an empty interval", raises(aim_interval, 0.002, 0.001, 0.0))
+
+    # a read is kept clear of the column's own decisions, on the side each left open
+    expect("a target near a 0 moves above it", close(clear_of(0.0021, [(0.002, 0)], 0.0005), 0.0025, 1e-12))
+    expect("a target near a 1 moves below it", close(clear_of(0.0021, [(0.002, 1)], 0.0005), 0.0015, 1e-12))
+    expect("a target clear of every decision stays", clear_of(0.004, [(0.002, 0), (0.006, 1)], 0.0005) == 0.004)
+    for label, decided in (("0 first", [(0.002, 0), (0.0026, 1)]), ("1 first", [(0.0026, 1), (0.002, 0)])):
+        found = clear_of(0.0022, decided, 0.0005)
+        expect(f"a target near two decisions steps past the nearer ({label})", close(found, 0.0025, 1e-12),
+               f"got {found}")
+    expect("a target with no decisions stays", clear_of(0.003, [], 0.0005) == 0.003)
 
     # bracket of every column's later decisions, columns in both orders
     first, second = Column(0.004), Column(0.004)
@@ -788,18 +806,25 @@ def test_slice_program(work):
 def test_vref_wake(work):
     block = control_block("vref_wake.sp")
 
-    def circuit(dout=None, vref=True, saen=True, drift=0.0):
+    def circuit(dout=None, vref=True, saen=True, drift=0.0, dip=False, follow=False):
         """VREF settles as exp(-t / 0.72 us) from 4% high and moves by `drift` after 11.9 us,
-        and SAEN rises 20 ns into each read."""
+        and SAEN rises 20 ns into each read. With dip, VDD falls by 2% from 15 to 35 ns
+        into each read; with follow, VREF is VDD / 2 at every moment."""
         starts = (500, 1000, 2000, 4000, 6000, 8000, 10000, 12000)
+        supply = [(0, 1.8)] + [point for start in starts for point in
+                               ((start + 15, 1.8), (start + 15.1, 1.764), (start + 35, 1.764), (start + 35.1, 1.8))]
         core = []
-        if vref:
+        if follow:
+            core.append(pwl("VREF", "vref", [(time, level / 2) for time, level in supply]))
+        elif vref:
             core.append(f"BREF vref 0 V = 0.9 * (1 + 0.04 * exp(-time / 0.72u) + (time > 11.9u ? {drift} : 0))")
         if saen:
             points = [(0, 0)] + [point for start in starts for point in ((start + 20, 0), (start + 20.1, 1.8),
                                                                           (start + 30, 1.8), (start + 30.1, 0))]
             core.append(pwl("VSAEN", "saen", points))
         lines = ["VDD vdd 0 {vdd}"]
+        if dip:
+            lines = [pwl("VDD", "vdd", supply)]
         for k in range(24):
             lines.append((dout or {}).get(k, f"VD{k} dout{k} 0 {'{vdd}' if WORD[k] else 0}"))
         return lines + nest({"xtop.xcore": core})
@@ -811,7 +836,12 @@ def test_vref_wake(work):
     log = run_deck(work, "vref_wake bit error", circuit(dout={5: flipped}), block)
     expect("vref_wake: a wrong bit at 8 us restarts the count at 10 us", close(number(log, "vref_wake_us"), 10.0, 1e-6),
            f"got {figures(log, 'vref_wake_us')}")
+    log = run_deck(work, "vref_wake VREF follows a dip of VDD", circuit(dip=True, follow=True), block)
+    expect("vref_wake: VREF that follows VDD through the read's dip is right from the first read",
+           close(number(log, "vref_wake_us"), 0.5, 1e-6), f"got {figures(log, 'vref_wake_us')}")
     for label, changes in (("vref_wake: VREF 0.9% off again at 12 us gives no figure", {"drift": 0.009}),
+                           ("vref_wake: VREF that stays at the idle VDD / 2 through a 2% dip gives no figure",
+                            {"dip": True}),
                            ("vref_wake: a missing SAEN gives no figure", {"saen": False}),
                            ("vref_wake: a missing VREF gives no figure", {"vref": False})):
         log = run_deck(work, label, circuit(**changes), block)
@@ -1097,8 +1127,8 @@ def test_slice_read(work):
             "VR vr 0 0.9", "BSB sb 0 V = 0.9 + (time < 15n ? v(d1) : v(d2))",
             "VSAMPLE sample 0 pwl(0 1.8 8n 1.8 8.1n 0 15n 0 15.1n 1.8 23n 1.8 23.1n 0)",
             # a 120 mV overshoot inside the read and 300 mV in the clear pulse, which is no read
-            pwl("VP1", "p1", [(0, 1.8), (10, 1.8), (10.1, 1.92), (10.4, 1.92), (10.5, 1.8), (16, 1.8), (16.1, 2.1),
-                              (16.4, 2.1), (16.5, 1.8)]),
+            pwl("VP1", "p1", [(0, 1.8), (10, 1.8), (10.1, 1.92), (10.4, 1.92), (10.5, 1.8), (19.6, 1.8), (19.7, 2.1),
+                              (20.3, 2.1), (20.4, 1.8)]),
             "VTAIL tail 0 pwl(0 0 11n 0 11.5n -0.05 12n 0)",
             *[f"V{name} {name} 0 {level}" for name, level in (("p2", 1), ("on", 1), ("op", 1), ("sbpass", 0.9),
                                                               ("vrpass", 0.9), ("q", 0), ("qb", 0), ("strobe", 0),

@@ -32,19 +32,20 @@ RDDS vdd_s vdd 1
 VPGS vpgm_s 0 {vpgm}
 RPGS vpgm_s vpgm 1
 
-* sequencer stand-in: read (mode 0) or verify (mode 1) timing, two reads 15 ns apart
+* sequencer stand-in: read (mode 0) or verify (mode 1) timing, two reads 15 or 20 ns apart,
+* SAEN high for a whole clock, DOUT cleared once the comparator has reset
 VMODE mode 0 dc 0
 VONR onr 0 pwl(0 0 2n 0 2.1n {vdd} 9.5n {vdd} 9.6n 0 17n 0 17.1n {vdd} 24.5n {vdd} 24.6n 0)
-VONV onv 0 pwl(0 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0 17n 0 17.1n {vdd} 29.5n {vdd} 29.6n 0)
-VSAR sar 0 pwl(0 0 7n 0 7.1n {vdd} 9.5n {vdd} 9.6n 0 22n 0 22.1n {vdd} 24.5n {vdd} 24.6n 0)
-VSAV sav 0 pwl(0 0 12n 0 12.1n {vdd} 14.5n {vdd} 14.6n 0 27n 0 27.1n {vdd} 29.5n {vdd} 29.6n 0)
+VONV onv 0 pwl(0 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0 22n 0 22.1n {vdd} 34.5n {vdd} 34.6n 0)
+VSAR sar 0 pwl(0 0 7n 0 7.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 27n {vdd} 27.1n 0)
+VSAV sav 0 pwl(0 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0 32n 0 32.1n {vdd} 37n {vdd} 37.1n 0)
 BON on 0 V = v(mode) > 0.5 ? v(onv) : v(onr)
 BPRE blpre_s 0 V = {vdd} - v(on)
 BRWL rwl_en_s 0 V = v(on)
 BSTR strong_s 0 V = v(mode) > 0.5 ? {vdd} : {vdd} - v(on)
 BWEAK weak_s 0 V = v(mode) > 0.5 ? {vdd} - v(on) : {vdd}
 BSAEN saen_s 0 V = v(mode) > 0.5 ? v(sav) : v(sar)
-VCLR dclr_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15.5n 0 15.6n {vdd} 16.5n {vdd} 16.6n 0)
+VCLR dclr_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 19.5n 0 19.6n {vdd} 20.5n {vdd} 20.6n 0)
 VLOW low_s 0 dc 0
 VHIGH high_s 0 dc {vdd}
 
@@ -135,9 +136,9 @@ let guess = 0
 while mode < 2
   alter vmode dc = mode
   let guess = 2700 + 10300 * mode
-  let tdone1 = 9.45n + 5n * mode
-  let tdone2 = 24.45n + 5n * mode
-  let tstop = 25n + 5n * mode
+  let tdone1 = 11.95n + 5n * mode
+  let tdone2 = 26.95n + 10n * mode
+  let tstop = 27.5n + 10n * mode
   let set = 0
   while set < 3
     let step = 0
@@ -206,7 +207,7 @@ while mode < 2
         let vreferr = e2
       end
       * the clear pulse between the reads is left out of the peaks, it is no read
-      let win = (time gt 1.5n) & ((time lt 15.4n) | (time gt 16.9n))
+      let win = (time gt 1.5n) & ((time lt 19.4n) | (time gt 20.9n))
       let peak = vecmax((v(xc0.xs.p1) - v(vdd)) * win - 1 + win)
       let peak = max(peak, vecmax((v(xc0.xs.p2) - v(vdd)) * win - 1 + win))
       let peak = max(peak, vecmax((v(xc0.xs.on) - v(vdd)) * win - 1 + win))

@@ -54,6 +54,7 @@ module sequencer_model (
     pd_due = 0;
     PD = '0;
     release_read();
+    SAEN = 0;
     COMP_EN = 0;
     SL_PD = 1;
     SL_PGM = 0;
@@ -66,7 +67,6 @@ module sequencer_model (
     STRONG_N = 1;
     WEAK_N = 1;
     RWL_EN = 0;
-    SAEN = 0;
   endtask
 
   task automatic start_read(input bit verify);
@@ -119,6 +119,9 @@ module sequencer_model (
       column_address = A;
       column_data = DIN;
     end
+
+    // SAEN is high for one whole clock
+    SAEN = 0;
 
     // Latch an RD raised while busy
     if (mode != Idle && rd_rise) latch_request(TM_EN);

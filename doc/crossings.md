@@ -1,9 +1,10 @@
 # Block benches at the corners and crossings
 
 Made by `python3 tools/crossings.py --bench sense_ref,por,match_keeper,level_shifter,sl_driver --jobs 2 --out /work/runs/lead/s2/cross_b.md` at commit 6505ca3.
-Made by `python3 tools/crossings.py --bench slice_read,rwl_boost --jobs 2 --out /work/runs/lead/s2/cross_a.md` at commit 6505ca3.
+Made by `python3 tools/crossings.py --bench slice_read,rwl_boost --jobs 2 --out /work/runs/lead/s2/cross_a.md` at commit 6505ca3, for the rwl_boost rows.
+Made by `python3 tools/crossings.py --bench slice_read --jobs 2 --out /work/runs/att/cross_sr2.md` at commit 69e0aed with the changes of commit NEWCOMMIT (SAEN held for a whole clock), for the slice_read rows.
 
-Each block bench in benches/blocks/ is run once at the five corners of the specification and at the five crossings that the plan allows, through `signoff sim` with benches/blocks/crossings.toml. That configuration has no rows and is kept out of signoff/, so CI never runs it. The runs took 87.7 CPU-minutes, in two runners side by side with at most two runs each.
+Each block bench in benches/blocks/ is run once at the five corners of the specification and at the five crossings that the plan allows, through `signoff sim` with benches/blocks/crossings.toml. That configuration has no rows and is kept out of signoff/, so CI never runs it. The runs of commit 6505ca3 took 87.7 CPU-minutes, in two runners side by side with at most two runs each, and the slice_read runs made again took 39.5 CPU-minutes, two at a time.
 
 You can rerun it with `python3 tools/crossings.py`, limit it with `--bench` and `--corner` (comma lists), make only the runs that build/crossings does not hold yet with `--keep`, or rebuild this page from the runs kept there with `--table-only`. The script exits non-zero when a run could not be made, printed a garbled line, or left a figure unmeasured.
 
@@ -28,42 +29,42 @@ Every line `name = number` that a bench printed is listed, including the measure
 
 | Bench | Figure | tt | ss | ff | fs | sf | fs_hot | ff_low | ss_high | tt_reshigh | tt_reslow |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slice_read | run | ok, 251 s CPU | ok, 237 s CPU | ok, 239 s CPU | ok, 237 s CPU | ok, 249 s CPU | ok, 226 s CPU | ok, 218 s CPU | ok, 234 s CPU | ok, 212 s CPU | ok, 203 s CPU |
+| slice_read | run | ok, 239 s CPU | ok, 223 s CPU | ok, 240 s CPU | ok, 228 s CPU | ok, 251 s CPU | ok, 233 s CPU | ok, 234 s CPU | ok, 242 s CPU | ok, 233 s CPU | ok, 244 s CPU |
 | slice_read | topen1 | 7.466e-09..1.247e-08 | 7.769e-09..1.277e-08 | 7.41e-09..1.241e-08 | 7.551e-09..1.255e-08 | 7.604e-09..1.26e-08 | 7.533e-09..1.253e-08 | 7.523e-09..1.252e-08 | 7.464e-09..1.246e-08 | 7.466e-09..1.247e-08 | 7.467e-09..1.247e-08 |
-| slice_read | topen2 | 2.247e-08..2.747e-08 | 2.277e-08..2.777e-08 | 2.241e-08..2.741e-08 | 2.255e-08..2.755e-08 | 2.26e-08..2.76e-08 | 2.253e-08..2.753e-08 | 2.252e-08..2.752e-08 | 2.246e-08..2.746e-08 | 2.247e-08..2.747e-08 | 2.247e-08..2.747e-08 |
-| slice_read | sb1 | 0.8596..0.9051 | 0.7167..0.7852 | 0.9471..1.054 | 0.771..0.8672 | 0.6874..0.7784 | 0.7852..0.895 | 0.7815..0.8763 | 0.8926..0.9773 | 0.8003..0.8886 | 0.8727..0.9765 |
-| slice_read | vr1 | 0.8761..0.8831 | 0.7776..0.7817 | 0.9502..0.9536 | 0.7739..0.7868 | 0.7718..0.7749 | 0.7883..0.7924 | 0.7841..0.7871 | 0.966..0.973 | 0.8785..0.8845 | 0.8732..0.8864 |
-| slice_read | sb2 | 0.8602..0.9052 | 0.7178..0.7865 | 0.9471..1.054 | 0.779..0.8774 | 0.6884..0.7796 | 0.7857..0.8957 | 0.7818..0.8766 | 0.8929..0.9777 | 0.8009..0.8893 | 0.8729..0.9766 |
-| slice_read | vr2 | 0.8761..0.8827 | 0.7776..0.7815 | 0.9502..0.9536 | 0.7785..0.7865 | 0.773..0.7747 | 0.7883..0.7923 | 0.7841..0.787 | 0.966..0.9727 | 0.8785..0.8841 | 0.8732..0.8811 |
+| slice_read | topen2 | 2.247e-08..3.247e-08 | 2.277e-08..3.277e-08 | 2.241e-08..3.241e-08 | 2.255e-08..3.255e-08 | 2.26e-08..3.26e-08 | 2.253e-08..3.253e-08 | 2.252e-08..3.252e-08 | 2.246e-08..3.246e-08 | 2.247e-08..3.247e-08 | 2.247e-08..3.247e-08 |
+| slice_read | sb1 | 0.8596..0.9051 | 0.7167..0.7852 | 0.947..1.054 | 0.771..0.8672 | 0.6874..0.7784 | 0.7851..0.895 | 0.7815..0.8763 | 0.8926..0.9773 | 0.8003..0.8886 | 0.8727..0.9765 |
+| slice_read | vr1 | 0.8761..0.8831 | 0.7776..0.7817 | 0.9502..0.9536 | 0.7739..0.7868 | 0.7718..0.7749 | 0.7883..0.7924 | 0.7841..0.7871 | 0.966..0.973 | 0.8785..0.8845 | 0.8732..0.8854 |
+| slice_read | sb2 | 0.8597..0.91 | 0.7168..0.7852 | 0.9472..1.054 | 0.779..0.8774 | 0.6875..0.7785 | 0.7857..0.8956 | 0.7818..0.8766 | 0.8926..0.9773 | 0.8003..0.8887 | 0.8729..0.9766 |
+| slice_read | vr2 | 0.8761..0.8832 | 0.7776..0.7817 | 0.9502..0.9535 | 0.7785..0.7868 | 0.7717..0.7748 | 0.7882..0.7923 | 0.784..0.787 | 0.966..0.9731 | 0.8785..0.8845 | 0.8732..0.8816 |
 | slice_read | tsa1 | 7.36e-09..1.236e-08 | 7.565e-09..1.257e-08 | 7.326e-09..1.233e-08 | 7.391e-09..1.239e-08 | 7.459e-09..1.246e-08 | 7.365e-09..1.237e-08 | 7.384e-09..1.238e-08 | 7.375e-09..1.237e-08 | 7.36e-09..1.236e-08 | 7.361e-09..1.236e-08 |
-| slice_read | tsa2 | 2.236e-08..2.736e-08 | 2.257e-08..2.757e-08 | 2.233e-08..2.733e-08 | 2.239e-08..2.739e-08 | 2.246e-08..2.746e-08 | 2.237e-08..2.737e-08 | 2.238e-08..2.738e-08 | 2.237e-08..2.737e-08 | 2.236e-08..2.736e-08 | 2.236e-08..2.736e-08 |
-| slice_read | ref1 | 0.8917..0.8965 | 0.7951..0.7991 | 0.9766..0.9823 | 0.7933..0.7984 | 0.7934..0.7971 | 0.7926..0.7972 | 0.7916..0.7962 | 0.982..0.9869 | 0.8926..0.8968 | 0.8905..0.896 |
-| slice_read | ref2 | 0.8916..0.8963 | 0.795..0.7989 | 0.9766..0.9821 | 0.7932..0.7982 | 0.7934..0.7968 | 0.7926..0.797 | 0.7916..0.7961 | 0.9819..0.9867 | 0.8925..0.8966 | 0.8905..0.8958 |
-| slice_read | sup1 | 1.786..1.797 | 1.59..1.599 | 1.96..1.973 | 1.587..1.598 | 1.589..1.598 | 1.588..1.598 | 1.587..1.597 | 1.965..1.977 | 1.787..1.797 | 1.784..1.797 |
+| slice_read | tsa2 | 2.236e-08..3.236e-08 | 2.257e-08..3.257e-08 | 2.233e-08..3.233e-08 | 2.239e-08..3.239e-08 | 2.246e-08..3.246e-08 | 2.237e-08..3.237e-08 | 2.238e-08..3.238e-08 | 2.237e-08..3.237e-08 | 2.236e-08..3.236e-08 | 2.236e-08..3.236e-08 |
+| slice_read | ref1 | 0.8917..0.8965 | 0.7951..0.7991 | 0.9766..0.9824 | 0.7933..0.7984 | 0.7934..0.7971 | 0.7926..0.7972 | 0.7916..0.7962 | 0.982..0.9869 | 0.8926..0.8968 | 0.8905..0.896 |
+| slice_read | ref2 | 0.8916..0.8965 | 0.795..0.799 | 0.9765..0.9823 | 0.7932..0.7984 | 0.7934..0.797 | 0.7926..0.7971 | 0.7916..0.7962 | 0.982..0.9869 | 0.8925..0.8968 | 0.8905..0.896 |
+| slice_read | sup1 | 1.786..1.797 | 1.589..1.599 | 1.96..1.973 | 1.587..1.598 | 1.589..1.598 | 1.588..1.598 | 1.587..1.597 | 1.965..1.977 | 1.787..1.797 | 1.784..1.797 |
 | slice_read | sup2 | 1.786..1.797 | 1.59..1.599 | 1.96..1.973 | 1.587..1.598 | 1.589..1.598 | 1.588..1.598 | 1.587..1.597 | 1.965..1.977 | 1.787..1.797 | 1.784..1.797 |
-| slice_read | q1 | -1.67e-05..1.799 | -5.001e-06..0.728 | 6.776e-05..1.979 | -2.643e-05..1.6 | -4.292e-06..1.6 | 2.997e-05..1.599 | 4.735e-05..1.599 | -5.338e-06..1.978 | -2.732e-06..1.799 | -1.888e-05..1.798 |
-| slice_read | q2 | -3.374e-05..1.798 | -3.799e-06..1.094 | 6.072e-05..1.979 | 1.109e-06..1.599 | -7.553e-06..1.599 | 1.488e-05..1.599 | 4.034e-05..1.599 | -5.28e-06..1.979 | -1.018e-05..1.799 | -2.3e-05..1.799 |
-| slice_read | read_kohm (1.5 to 3.5) | 2.535 | 2.914 | 2.153 | 2.072 | 2.967 | 1.962 | 2.076 | 2.936 | 2.941 | 2.11 |
-| slice_read | read_again_shift_pct (within ±2) | -0.04507 | -0.3129 | -0.0246 | -0.1307 | -0.2782 | -0.203 | -0.1003 | -0.01549 | -0.05302 | -0.0363 |
-| slice_read | read_bracket_ok | 0 | 0 | 1 | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
-| slice_read | read_n75_kohm (1.5 to 3.5) | 2.515 | 2.891 | 2.133 | 2.046 | 2.94 | 1.93 | 2.05 | 2.921 | 2.921 | 2.09 |
-| slice_read | read_n75_shift_pct (within ±2) | -0.8037 | -0.793 | -0.9175 | -1.239 | -0.9027 | -1.63 | -1.239 | -0.5258 | -0.7038 | -0.9451 |
-| slice_read | read_n75_again_shift_pct (within ±2) | -0.0492 | -0.3405 | -0.02883 | -0.05774 | -0.3193 | -0.2119 | -0.1221 | -0.01792 | -0.05973 | -0.0412 |
-| slice_read | read_n30k_kohm (1.5 to 3.5) | 2.558 | 2.937 | 2.177 | 2.098 | 2.996 | 2.006 | 2.109 | 2.952 | 2.963 | 2.137 |
-| slice_read | read_n30k_shift_pct (within ±2) | 0.9019 | 0.8097 | 1.13 | 1.282 | 0.9684 | 2.239 **miss** | 1.631 | 0.5234 | 0.7374 | 1.284 |
-| slice_read | read_n30k_again_shift_pct (within ±2) | -0.0417 | -0.3204 | -0.02247 | -0.04783 | -0.2674 | -0.194 | -0.1025 | -0.01499 | -0.05132 | -0.1618 |
+| slice_read | q1 | 3.471e-06..1.799 | 1.533e-06..1.599 | 7.398e-05..1.979 | 1.342e-06..1.599 | 2.879e-06..1.599 | 2.745e-05..1.599 | 4.276e-05..1.599 | 2.405e-06..1.979 | 1.269e-06..1.799 | 1.917e-06..1.799 |
+| slice_read | q2 | 3.538e-06..1.799 | 1.416e-06..1.599 | 7.361e-05..1.979 | 2.347e-06..1.599 | 3.078e-06..1.599 | 2.551e-05..1.599 | 4.243e-05..1.599 | 2.418e-06..1.979 | 2.997e-06..1.799 | 1.967e-06..1.799 |
+| slice_read | read_kohm (1.5 to 3.5) | 2.535 | 2.914 | 2.153 | 2.072 | 2.967 | 1.962 | 2.075 | 2.936 | 2.941 | 2.11 |
+| slice_read | read_again_shift_pct (within ±2) | -0.04561 | -0.3092 | -0.03366 | -0.1323 | -0.2774 | -0.2088 | -0.1114 | -0.01321 | -0.05167 | -0.03793 |
+| slice_read | read_bracket_ok | 0 | 1 | 1 | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
+| slice_read | read_n75_kohm (1.5 to 3.5) | 2.515 | 2.89 | 2.133 | 2.046 | 2.94 | 1.929 | 2.05 | 2.921 | 2.92 | 2.09 |
+| slice_read | read_n75_shift_pct (within ±2) | -0.8078 | -0.8005 | -0.9206 | -1.251 | -0.9084 | -1.646 | -1.248 | -0.5278 | -0.7071 | -0.9503 |
+| slice_read | read_n75_again_shift_pct (within ±2) | -0.04942 | -0.3273 | -0.03402 | -0.05817 | -0.2966 | -0.2169 | -0.1247 | -0.01528 | -0.05831 | -0.04222 |
+| slice_read | read_n30k_kohm (1.5 to 3.5) | 2.558 | 2.937 | 2.177 | 2.098 | 2.996 | 2.006 | 2.109 | 2.952 | 2.963 | 2.138 |
+| slice_read | read_n30k_shift_pct (within ±2) | 0.9039 | 0.8124 | 1.132 | 1.287 | 0.971 | 2.249 **miss** | 1.636 | 0.5238 | 0.7392 | 1.3 |
+| slice_read | read_n30k_again_shift_pct (within ±2) | -0.03873 | -0.3046 | -0.02448 | -0.04651 | -0.26 | -0.1947 | -0.1015 | -0.0104 | -0.04654 | -0.1706 |
 | slice_read | verify_kohm (9.9 to 16.6) | 13.7 | 15.45 | 11.94 | 11.42 | 16.4 | 11.81 | 11.99 | 15.26 | 15.78 | 11.65 |
-| slice_read | verify_again_shift_pct (within ±2) | -0.2142 | -0.4703 | -0.1745 | -0.2639 | -0.4651 | -0.4717 | -0.3529 | -0.1413 | -0.235 | -0.217 |
-| slice_read | verify_bracket_ok | 1 | 0 | 1 | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
+| slice_read | verify_again_shift_pct (within ±2) | -0.008744 | -0.03034 | -0.007786 | -0.008682 | -0.04204 | -0.03318 | -0.02332 | 0.0006484 | -0.009513 | -0.003737 |
+| slice_read | verify_bracket_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
 | slice_read | verify_n75_kohm (9.9 to 16.6) | 13.66 | 15.4 | 11.91 | 11.38 | 16.34 | 11.75 | 11.95 | 15.22 | 15.73 | 11.61 |
-| slice_read | verify_n75_shift_pct (within ±2) | -0.2921 | -0.3467 | -0.2863 | -0.3491 | -0.3895 | -0.4761 | -0.3844 | -0.2394 | -0.2883 | -0.3064 |
-| slice_read | verify_n75_again_shift_pct (within ±2) | -0.2171 | -0.448 | -0.1877 | -0.2903 | -0.438 | -0.4978 | -0.3771 | -0.1315 | -0.221 | -0.2341 |
+| slice_read | verify_n75_shift_pct (within ±2) | -0.292 | -0.3468 | -0.286 | -0.3492 | -0.3896 | -0.4764 | -0.3844 | -0.2386 | -0.2883 | -0.3063 |
+| slice_read | verify_n75_again_shift_pct (within ±2) | -0.01004 | -0.03246 | -0.01106 | -0.01225 | -0.04977 | -0.03736 | -0.02784 | -0.000851 | -0.01198 | -0.006094 |
 | slice_read | verify_n30k_kohm (9.9 to 16.6) | 13.72 | 15.47 | 11.96 | 11.44 | 16.41 | 11.83 | 12.02 | 15.27 | 15.79 | 11.67 |
-| slice_read | verify_n30k_shift_pct (within ±2) | 0.1143 | 0.09491 | 0.1384 | 0.1752 | 0.0971 | 0.2318 | 0.1867 | 0.06644 | 0.08237 | 0.1539 |
-| slice_read | verify_n30k_again_shift_pct (within ±2) | -0.2175 | -0.5088 | -0.169 | -0.2711 | -0.4854 | -0.4773 | -0.3483 | -0.1507 | -0.2478 | -0.2141 |
-| slice_read | vref_error_pct (within ±0.5) | -0.2571 | -0.08023 | -0.4672 | -0.1462 | -0.2676 | -0.2848 | -0.3726 | -0.1684 | -0.2166 | -0.3067 |
-| slice_read | peak_over_vdd_mv (at most 100) | 72.86 | 82.31 | 70.27 | 80.47 | 62.61 | 72.46 | 61.07 | 86.93 | 72.64 | 72.91 |
-| slice_read | lowest_node_mv (at least -300) | -41.67 | -33.24 | -49.43 | -34.73 | -42 | -34.24 | -39.48 | -39.25 | -41.45 | -42.47 |
+| slice_read | verify_n30k_shift_pct (within ±2) | 0.1144 | 0.09493 | 0.1387 | 0.1753 | 0.09716 | 0.2321 | 0.1869 | 0.06719 | 0.08248 | 0.1539 |
+| slice_read | verify_n30k_again_shift_pct (within ±2) | -0.01083 | -0.03259 | -0.006593 | -0.01063 | -0.04096 | -0.03197 | -0.02167 | -0.0004458 | -0.01043 | -0.004804 |
+| slice_read | vref_error_pct (within ±0.5) | -0.2226 | 0.03964 | -0.4364 | -0.1086 | -0.2233 | -0.2421 | -0.3245 | -0.1446 | -0.1847 | -0.2683 |
+| slice_read | peak_over_vdd_mv (at most 100) | 72.61 | 82.31 | 63.3 | 69.09 | 56.18 | 69.17 | 56.35 | 77.68 | 72.65 | 72.65 |
+| slice_read | lowest_node_mv (at least -300) | -41.25 | -32.54 | -57.37 | -38.88 | -46.17 | -39.93 | -46.54 | -55.66 | -41.83 | -54.85 |
 | level_shifter | run | ok, 13 s CPU | ok, 11 s CPU | ok, 19 s CPU | ok, 11 s CPU | ok, 12 s CPU | ok, 15 s CPU | ok, 14 s CPU | ok, 13 s CPU | ok, 14 s CPU | ok, 13 s CPU |
 | level_shifter | tin | 2.014e-08..2.014e-08 | 2.02e-08..2.02e-08 | 2.012e-08..2.012e-08 | 2.017e-08..2.017e-08 | 2.016e-08..2.016e-08 | 2.017e-08..2.017e-08 | 2.015e-08..2.015e-08 | 2.014e-08..2.014e-08 | 2.014e-08..2.014e-08 | 2.014e-08..2.014e-08 |
 | level_shifter | tout | 2.198e-08..2.848e-08, measure failed (2 times) | 2.242e-08..2.849e-08, measure failed (2 times) | 2.177e-08..3.081e-08, measure failed (2 times) | 2.265e-08..2.683e-08, measure failed (2 times) | 2.226e-08..3.096e-08, measure failed (2 times) | 2.319e-08..5.087e-08, measure failed (2 times) | 2.25e-08..3.843e-08, measure failed (2 times) | 2.167e-08..4.05e-08, measure failed (2 times) | 2.198e-08..2.848e-08, measure failed (2 times) | 2.198e-08..2.848e-08, measure failed (2 times) |
@@ -197,7 +198,7 @@ Every line `name = number` that a bench printed is listed, including the measure
 
 ## Misses
 
-- slice_read.read_n30k_shift_pct at fs_hot: 2.239 (within ±2)
+- slice_read.read_n30k_shift_pct at fs_hot: 2.249 (within ±2)
 - rwl_boost.well_fwd_powerup_fast at ss: 0.3747 (at most 0.3)
 - rwl_boost.well_fwd_powerup_fast at fs: 0.3253 (at most 0.3)
 - rwl_boost.well_fwd_powerup_fast at ss_high: 0.3816 (at most 0.3)

@@ -61,17 +61,17 @@ The figures in this datasheet come from the clean-clone CI run of commit f42c046
 
 The waveforms above come from the sequencer's RTL (rtl/sequencer.sv of commit f42c046) in Icarus, driven by doc/timing_tb.sv with every input changed half a clock before the edge that samples it.
 
-**Read.** Hold RD high at a CLK rising edge E0 while the memory is idle. At E0 the bitline precharge (BLPRE) is released, the strong load (STRONG_N) and the boosted read wordline (RWL_EN) turn on, and at E1 SAEN strobes the comparators, whose SR latches set DOUT. The load and the wordline turn off at the falling edge after E1, so DOUT is decided before the bitline collapses. A held RD reads once, and the memory is idle again once RD is sampled low. DOUT is valid 12.1 ns after RD rises at the slow corner (access row).
+**Read.** Hold RD high at a CLK rising edge E0 while the memory is idle. At E0 the bitline precharge (BLPRE) is released, the strong load (STRONG_N) and the boosted read wordline (RWL_EN) turn on, and at E1 SAEN strobes the comparators, whose SR latches set DOUT. The load and the wordline turn off at the falling edge after E1. Each comparator has sampled its inputs onto hold capacitors by then, so SAEN stays high until E2 and a comparator with a small input has the whole clock to resolve. A held RD reads once, and the memory is idle again once RD is sampled low. DOUT is valid 12.1 ns after RD rises at the slow corner (access row).
 
-**Program-verify read.** Hold RD and TM_EN high together. The weak load (WEAK_N) is used, and SAEN strobes at E2 because the weak bitline settles more slowly. COMP_EN rises at E3, and the matchline compares DOUT with the program data register PD. PFB stays high if every bit matches and falls within 10 ns if any bit differs. RD and TM_EN are latched when sampled, so a request as short as one clock still runs the whole verify, and COMP_EN stays high for at least three clocks.
+**Program-verify read.** Hold RD and TM_EN high together. The weak load (WEAK_N) is used, and SAEN strobes at E2, because the weak bitline settles more slowly, and stays high until E3. COMP_EN rises at E3, and the matchline compares DOUT with the program data register PD. PFB stays high if every bit matches and falls within 10 ns if any bit differs. RD and TM_EN are latched when sampled, so a request as short as one clock still runs the whole verify, and COMP_EN stays high for at least three clocks.
 
 **Program.** Set A and DIN and raise PGM. At the first edge that samples PGM high after it was low, A and DIN are registered, and DIN is written into PD[A] one clock later. If the memory is idle and RD is not sampled at the same edge, the program starts. One clock apart, the source-line pull-down turns off (SL_PD), the source line is switched to VPGM (SL_PGM), and the program NMOS of column A turns on (PGM_COL) if DIN is 1. When PGM is sampled low, these steps are undone in reverse order, one clock each. The program time is the width of PGM. No blow time is given here, because the fuse is a bench model. A and DIN may change once PGM has been sampled high, because the decoder uses their registered values.
 
 | Timing | Value | Figure in run f42c046 |
 |---|---|---|
 | RD to valid DOUT, 1.60 V, ss, -40 C | at most 20 ns | 12.1 ns |
-| SAEN after E0, read | 1 clock | |
-| SAEN after E0, verify read | 2 clocks | |
+| SAEN after E0, read | 1 clock, high for 1 clock | |
+| SAEN after E0, verify read | 2 clocks, high for 1 clock | |
 | PFB fall after COMP_EN, one flipped bit | at most 10 ns | 2.59 ns (ss) |
 | PFB with a matched word, over 1 us at ff, 85 C | at least 0.9 VDD | 0.999 VDD |
 
@@ -137,7 +137,7 @@ One read of an unblown word takes 236 pJ from the supplies at tt, 1.80 V, 25 C (
 
 While VDD is absent, an interlock holds every program gate low and the source-line switch off whatever VPGM does, and a power-on reset in the VDD domain holds the sequencer in reset until VDD is valid. With every fuse at 75 ohm, ramps of 100 ns and 10 us in either order, and RST_N low or high, the largest fuse current during power-up was 0.0149 mA at ss (powerup row, sequencer as cells). With the dangerous register states forced at VDD 1.0 V it was 0.0049 mA at fs (powerup_forced). VPGM drew at most 7.0 uA once both supplies were up.
 
-VREF comes from an always-on divider on 12 pF of decoupling, half of it to VDD and half to VSS. A word read 0.5 to 12 us after a 100 ns supply ramp at ss came out right every time. VREF at SAEN was 3.5% low at 2 us and 0.81% low at 6 us, and it settled at 0.70% low from about 8 us on (make vref_wake at ss, extracted slice, RTL sequencer, recorded with commit f42c046). Wait at least 8 us after VDD is stable before a read whose threshold must hold to the figures above.
+VREF comes from an always-on divider on 12 pF of decoupling, half of it to VDD and half to VSS. A word read 0.5 to 12 us after a 100 ns supply ramp at ss came out right every time. Against VDD at the same moment, VREF at SAEN was 2.9% low at 2 us, 0.23% low at 6 us and 0.11 to 0.14% low from 8 us on (make vref_wake at ss, extracted slice, RTL sequencer). Wait at least 6 us after VDD is stable before a read whose threshold must hold to the figures above.
 
 ## Read-fail rate
 

@@ -16,8 +16,14 @@ Each figure is the CPU time (user plus system) of one `signoff sim` run of one b
 | Largest time step of the threshold search 1 ns instead of 250 ps | thresholds, tt | 215 s | 208 s, figures within 0.03%; not adopted, 3% saved |
 | Read slots of the threshold search 20 ns instead of 30 ns | thresholds, ss | 215 s at tt | the read after each verify then starts in the next slot, and the run stops; not adopted |
 | Model bench: three 20 ns reads of the whole circuit, read-path runs of 12 slices, load-branch ramps at a 4 ns step | model, tt | 191 s (three 30 ns reads, 1 ns step) | about 190 s with the second read-path run added |
+| Read slots of the threshold search 20 ns, verify slots kept at 30 ns | thresholds, tt | 247 s | the read after each verify waits for the verify's compare to end, and its SAEN falls after its slot; not adopted |
+| Clock of verify_hold stopped after twelve cycles, largest step 5 ns | verify_hold, ff | 507 s | 63 s, PFB at 0.994 VDD in both |
+| Relative tolerance 2e-3 in the pattern deck | pattern, tt | 564 s | 507 s, 0 wrong bits in both |
+| Gear integration in the pattern deck | pattern, tt | 564 s | stopped at 760 s, slower; not adopted |
 
 The pattern run before the finger merge also spent 992 s of system time, because the machine was short of memory at the time, so its user time (910 s) is the figure compared. The access bench with the kit-cell sequencer held 4.3 GB on the unmerged extracted slice. The power-up bench's peak fuse current was 0.011 mA with the 10 ns step and 0.006 mA with the 50 ns step, both far below the 0.1 mA of the plan, so the longer step was kept.
+
+Holding SAEN for a whole clock (the note Comparator resolution window at ss) lengthens the model bench's read-path runs, whose slots now leave a clock for the comparators to reset. The model bench at ss then took 206 s of CPU, about 15 s more than before.
 
 ## Runs of CI
 

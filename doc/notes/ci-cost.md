@@ -7,7 +7,7 @@ A clean-clone CI of the first whole circuit took 91 minutes and 393 CPU-minutes 
 Each figure is the CPU time (user plus system) of one `signoff sim` run of one bench at one corner, timed by /usr/bin/time, with up to six other simulations on the machine at the same time.
 
 | Lever | Bench, corner | Before | After |
-|---|---|---|---|
+|---|---|---|---|---|
 | Sequencer's RTL in Icarus through d_cosim, behind kit drivers | pattern, tt, schematic slice | 564 s (kit-cell sequencer) | 396 s |
 | Threshold search of 6 reads with the RTL sequencer, in place of 11 reads with the kit-cell sequencer | thresholds, tt | 322 s (schematic slice) | 266 s (extracted slice) |
 | Parallel fingers of the extracted slice merged (152 devices to 93, 531 capacitors kept) | pattern, tt, extracted slice | 910 s, 2.46 GB | 690 s, 1.66 GB |
@@ -27,21 +27,26 @@ Holding SAEN for a whole clock (the note Comparator resolution window at ss) len
 
 ## Runs of CI
 
-Both runs are `bash .ci/run` on a clean clone with an empty HOME, on 8 cores and 24 GB, five simulations at a time. The minutes of each bench are the summed durations of its single-threaded runs, read from the run folders.
+Each run is `bash .ci/run` on a clean clone with an empty HOME, on 8 cores and 24 GB, five simulations at a time (six in df1859c). The minutes of each bench are the summed durations of its single-threaded runs, read from the run folders.
 
-| Bench | Runs | af14724 | f42c046 |
+| Bench | Runs | af14724 | f42c046 | df1859c |
 |---|---|---|---|
-| thresholds | 15 | 66.0 | 61.9 |
-| pattern | 5 | 52.8 | 52.2 |
-| powerup | 5 | 16.4 | 14.7 |
-| verify_hold | 1 | 8.9 | 8.1 |
-| verify_flip | 5 | 6.2 | 5.8 |
-| powerup_forced | 1 | 1.7 | 1.8 |
-| access | 1 | 1.5 | 1.5 |
-| energy | 1 | 1.4 | 1.4 |
-| program | 1 | 0.8 | 0.8 |
-| simulation in all | | 155.8 | 148.1 |
-| CI wall time | | 36 min (stopped at its failing row) | 34 min 15 s |
-| CI CPU time, everything included | | not printed | 151.4 min |
+| thresholds | 15 | 66.0 | 61.9 | 64.0 |
+| pattern | 5 | 52.8 | 52.2 | 43.5 |
+| powerup | 5 | 16.4 | 14.7 | 15.7 |
+| verify_hold | 1 | 8.9 | 8.1 | 1.1 |
+| verify_flip | 5 | 6.2 | 5.8 | 6.1 |
+| powerup_forced | 1 | 1.7 | 1.8 | 1.7 |
+| access | 1 | 1.5 | 1.5 | 1.8 |
+| energy | 1 | 1.4 | 1.4 | 1.5 |
+| program | 1 | 0.8 | 0.8 | 0.8 |
+| model | 5 | | | 17.4 |
+| flow, logic bench, reset test | 3 | | | 1.5 |
+| spec in all | | 155.8 | 148.1 | 155.0 |
+| planted faults, wall time | | | | 9.2 |
+| CI wall time | | 36 min (stopped at its failing row) | 34 min 15 s | 36 min 42 s |
+| CI CPU time, everything included | | not printed | 151.4 min | 172.1 min |
 
 The run of af14724 shared the machine with three pattern runs and two other whole-circuit runs, and it failed the function row at ss, so .ci/run stopped before printing its times. The extracted slice has 152 devices as Magic draws them and 93 after the merge. The first CI of the whole circuit took 393 CPU-minutes and 91 minutes, so the change cut the CPU by 62% and the wall time by 62%. The wall time is still over the 30-minute aim.
+
+The run of df1859c adds the model bench and its planted fault, whose model runs are most of the faults' 9 minutes. Its spec's simulations came to about 155 minutes and the whole run to 172.1 CPU-minutes, so the budget of 150 is missed by about 20, and the wall time by 6.7 minutes. The levers left are few: the pattern and threshold benches already read and program no more than their rows need, and a longer time step or shorter read slots either saved little or broke the search.

@@ -156,13 +156,13 @@ The table comes from the model bench in run df1859c. The transistor thresholds a
 
 | Corner | Model read threshold | Transistors, read | Largest error | Offset sigma | Read-fail rate |
 |---|---|---|---|---|---|
-| tt | 2.49 kohm | 2.52 to 2.54 kohm | 2.2% | 1.25 mV (bound) | 1.9e-6 ppm |
-| ss | 2.95 kohm | 2.94 kohm | 0.8% | 1.25 mV (bound) | 9.4e-5 ppm |
+| tt | 2.49 kohm | 2.52 to 2.54 kohm | 2.2% | 1.25 mV (grid pitch) | 1.9e-6 ppm |
+| ss | 2.95 kohm | 2.94 kohm | 0.8% | 1.25 mV (grid pitch) | 9.4e-5 ppm |
 | ff | 2.30 kohm | 2.12 to 2.14 kohm | 8.3% | 6.5 mV | 3.0e-7 ppm |
-| fs | 2.06 kohm | 2.05 to 2.07 kohm | 0.7% | 1.25 mV (bound) | 1.9e-8 ppm |
-| sf | 3.09 kohm | 3.02 to 3.03 kohm | 2.4% | 1.25 mV (bound) | 2.4e-4 ppm |
+| fs | 2.06 kohm | 2.05 to 2.07 kohm | 0.7% | 1.25 mV (grid pitch) | 1.9e-8 ppm |
+| sf | 3.09 kohm | 3.02 to 3.03 kohm | 2.4% | 1.25 mV (grid pitch) | 2.4e-4 ppm |
 
-The offset sigma comes from 48 decisions of 12 slices. Where they split at a single bitline lead, the fit has no spread to measure, and the grid's pitch of 1.25 mV stands in as a bound. That happened at tt, ss, fs and sf, so the rates there are optimistic. The noise term is an estimate from a .noise run of one column while it samples, integrated to 100 GHz (164 to 212 uV), because ngspice has no periodic noise analysis. The verify threshold's spread is taken equal to the read threshold's, and the rate after verify treats the verified population as independent of the read threshold's spread.
+The offset sigma comes from 48 decisions of 12 slices. Where they split at a single bitline lead, the fit has no spread to measure, and the grid's pitch of 1.25 mV stands in for it. That happened at tt, ss, fs and sf, where the comparators' offset sigma is expected near 3 mV from the input pair's area, so the rates there are optimistic. The noise term is an estimate from a .noise run of one column while it samples, integrated to 100 GHz (164 to 212 uV), because ngspice has no periodic noise analysis. The verify threshold's spread is taken equal to the read threshold's, and the rate after verify treats the verified population as independent of the read threshold's spread.
 
 ## Read-fail rate
 

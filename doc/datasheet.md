@@ -162,7 +162,7 @@ The table comes from the model bench in run df1859c. The transistor thresholds a
 | fs | 2.06 kohm | 2.05 to 2.07 kohm | 0.7% | 1.25 mV (grid pitch) | 1.9e-8 ppm |
 | sf | 3.09 kohm | 3.02 to 3.03 kohm | 2.4% | 1.25 mV (grid pitch) | 2.4e-4 ppm |
 
-The offset sigma comes from 48 decisions of 12 slices. Where they split at a single bitline lead, the fit has no spread to measure, and the grid's pitch of 1.25 mV stands in for it. That happened at tt, ss, fs and sf, where the comparators' offset sigma is expected near 3 mV from the input pair's area, so the rates there are optimistic. The noise term is an estimate from a .noise run of one column while it samples, integrated to 100 GHz (164 to 212 uV), because ngspice has no periodic noise analysis. The verify threshold's spread is taken equal to the read threshold's, and the rate after verify treats the verified population as independent of the read threshold's spread.
+The offset sigma comes from 48 decisions of 12 slices. Where they split at a single bitline lead, the fit has no spread to measure, and the grid's pitch of 1.25 mV stands in for it. That happened at tt, ss, fs and sf, where the input pair's area puts the comparators' offset sigma near 4 mV at ss, so the rates there are optimistic. The noise term is an estimate from a .noise run of one column while it samples, integrated to 100 GHz (164 to 212 uV), because ngspice has no periodic noise analysis. The verify threshold's spread is taken equal to the read threshold's, and the rate after verify treats the verified population as independent of the read threshold's spread.
 
 ## Read-fail rate
 

@@ -32,6 +32,48 @@ def refused(name, action):
         print(f"     ({error})", flush=True)
 
 
+# A known VCD, written by hand, and two broken copies of it
+TIMING_VCD = """$date
+	known-answer case
+$end
+$timescale
+	1ns
+$end
+$scope module top $end
+$var reg 1 ! CLK $end
+$var wire 1 " SAEN $end
+$var wire 4 # COL [3:0] $end
+$var wire 3 $ UP [0:2] $end
+$upscope $end
+$enddefinitions $end
+$comment a comment between the header and the changes $end
+#0
+$dumpvars
+0!
+x"
+bx #
+b001 $
+$end
+#5
+1!
+0"
+b0 #
+#10
+0!
+b100 #
+b100 $
+#15
+1!
+1"
+#20
+0!
+0"
+b1 #
+"""
+TIMING_VCD_TRUNCATED = TIMING_VCD[:TIMING_VCD.index("$upscope $end\n") + len("$upscope $end\n")]
+TIMING_VCD_UNDECLARED = TIMING_VCD.replace("b100 #\n", "b100 %\n", 1)
+
+
 def case(name):
     with open(os.path.join(CASES, name)) as handle:
         return handle.read()
@@ -85,7 +127,7 @@ refused("missing model folder", lambda: plots.read_fail_runs(os.path.join(RUN, "
 
 # Read a known VCD
 print("reading a known VCD")
-waves = plots.parse_vcd(case("timing.vcd"))
+waves = plots.parse_vcd(TIMING_VCD)
 clock = plots.signal(waves, "top.CLK")
 check("clock changes in ps", clock == [(0, "0"), (5000, "1"), (10000, "0"), (15000, "1"), (20000, "0")], clock)
 check("clock rises", plots.rises(clock) == [5000, 15000], plots.rises(clock))
@@ -102,12 +144,12 @@ check("ascending range", up == [(0, "0"), (10000, "1")], up)
 check("end time", waves["$end_time"] == 20000, waves["$end_time"])
 
 print("refusing bad VCD inputs")
-refused("undeclared code", lambda: plots.parse_vcd(case("timing_undeclared.vcd")))
-refused("truncated header", lambda: plots.parse_vcd(case("timing_truncated.vcd")))
+refused("undeclared code", lambda: plots.parse_vcd(TIMING_VCD_UNDECLARED))
+refused("truncated header", lambda: plots.parse_vcd(TIMING_VCD_TRUNCATED))
 refused("unknown signal", lambda: plots.signal(waves, "top.RD"))
 refused("bit beyond the range", lambda: plots.signal(waves, "top.COL[4]"))
 refused("vector without a bit", lambda: plots.signal(waves, "top.COL"))
-refused("time going back", lambda: plots.parse_vcd(case("timing.vcd") + "#15\n1!\n"))
+refused("time going back", lambda: plots.parse_vcd(TIMING_VCD + "#15\n1!\n"))
 
 # Find the RTL of the tree that made a run folder
 print("finding the run's RTL")

@@ -205,4 +205,3 @@ def clear_of(target, decided, margin):
     if abs(target - value) < margin:
         return value - margin if dout else value + margin
     return target
-

@@ -228,8 +228,7 @@ def interleave(state, mode, bias):
     low, high = aim_interval(*interval, bias)
     targets = {}
     for k, column in state.items():
-        decided = [(value, 1) for value in column.ones[mode]] + [(value, 0) for value in column.zeros[mode]]
-        targets[k] = clear_of(low + (high - low) * (rank(k) + 0.5) / COLUMNS, decided, MARGIN)
+        targets[k] = clear_of(low + (high - low) * (rank(k) + 0.5) / COLUMNS, decisions([column], mode), MARGIN)
     return targets
 
 

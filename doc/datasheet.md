@@ -132,7 +132,7 @@ The program NMOS of column 23, the column farthest from sl_driver, drives 20.4 m
 
 ## PFB
 
-With one flipped bit, PFB falls 1.31 ns (ff) to 2.59 ns (ss) after COMP_EN rises (verify_flip at each corner, with a verify request of two clocks). With a matched word held in verify for 1 us at ff, 85 C, PFB stays at 0.999 VDD, because the latch-back keeper holds MATCH against the leakage of the 24 legs (verify_hold).
+With one flipped bit, PFB falls 1.31 ns (ff) to 2.60 ns (ss) after COMP_EN rises (verify_flip at each corner, with a verify request of two clocks). With a matched word held in verify for 1 us at ff, 85 C, PFB stays at 0.994 VDD or above, because the latch-back keeper holds MATCH against the leakage of the 24 legs (verify_hold, with the clock stopped once COMP_EN is up).
 
 ## Read energy
 

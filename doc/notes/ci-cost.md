@@ -50,3 +50,5 @@ Each run is `bash .ci/run` on a clean clone with an empty HOME, on 8 cores and 2
 The run of af14724 shared the machine with three pattern runs and two other whole-circuit runs, and it failed the function row at ss, so .ci/run stopped before printing its times. The extracted slice has 152 devices as Magic draws them and 93 after the merge. The first CI of the whole circuit took 393 CPU-minutes and 91 minutes, so the change cut the CPU by 62% and the wall time by 62%. The wall time is still over the 30-minute aim.
 
 The run of df1859c adds the model bench and its planted fault, whose model runs are most of the faults' 9 minutes. Its spec's simulations came to about 155 minutes and the whole run to 172.1 CPU-minutes, so the budget of 150 is missed by about 20, and the wall time by 6.7 minutes. The levers left are few: the pattern and threshold benches already read and program no more than their rows need, and a longer time step or shorter read slots either saved little or broke the search.
+
+A second clean-clone CI, of df29999, which differs from df1859c only in documents, a test's inputs and a refactor of the search with the same reads, ended SIGNOFF OPEN as well, with 28 of 28 spec items passed, but took 45 min 11 s and 183.5 CPU-minutes on the same machine, its spec alone 2138 s against 1592 s. The same work thus varies by about 7% in CPU and 23% in wall time from run to run here.

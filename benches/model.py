@@ -132,6 +132,44 @@ def deck(workdir, name, circuit, header, params, extra=()):
     return path
 
 
+def wordline_share(netlist, cell="slice"):
+    """Subcircuit rwl_share (RWL MID VSS) of one column's load on RWL, taken from the slice
+    in the netlist that the bench runs, so that it follows the slice: each device whose
+    gate is RWL, with its drain and source at MID, and every capacitance on RWL, to VSS."""
+    inside, found = False, False
+    devices, wiring = [], 0.0
+    for line in netlist.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            inside, found = True, True
+            if "RWL" not in words[2:] or "VSS" not in words[2:]:
+                raise ValueError(f"subcircuit {cell} has no RWL or VSS port")
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            break
+        nets = [word for word in words[1:] if "=" not in word]
+        if words[0][0] in "Xx" and len(nets) == 5 and nets[1] == "RWL":
+            if nets[3] != "VSS" or "nfet" not in nets[4]:
+                raise ValueError(f"{words[0]} on RWL is not an NMOS in VSS")
+            params = " ".join(word for word in words[1:] if "=" in word)
+            devices.append(f"{words[0]} MID RWL MID VSS {nets[4]} {params}")
+        elif words[0][0] in "Cc" and "RWL" in nets[:2] and nets[0] != nets[1]:
+            try:
+                wiring += float(nets[2])
+            except (IndexError, ValueError):
+                raise ValueError(f"capacitor {words[0]} on RWL has no plain value") from None
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    if not devices:
+        raise ValueError(f"no device of {cell} has its gate on RWL")
+    lines = [".subckt rwl_share RWL MID VSS"] + devices + [f"CW RWL VSS {wiring:.6g}", ".ends rwl_share"]
+    return lines
+
+
 def control_sources(slots):
     """PWL sources of the read schedule's control lines, each through a kit driver."""
     def pwl(active, level_on, level_off):
@@ -194,7 +232,7 @@ def read_path(session, workdir, header, plan, shared, about=None):
     no mismatch and share one offset, which every later read cuts finely, and the offsets are
     returned by mode as (value, half-width). Otherwise the later reads step the slices over
     a grid of leads about the given offsets, and every decision is returned as (lead, DOUT).
-    Also returns VREF as a share of VDD and RWL at the strobes, averaged over the slices and
+    Also returns VREF as a share of VDD and RWL just before SAEN, averaged over the slices and
     reads of each mode, and each read's fuse, bitline, SL and VDD just before SAEN."""
     slots, start = [], 2e-9
     for mode, reads in plan:
@@ -203,8 +241,10 @@ def read_path(session, workdir, header, plan, shared, about=None):
             start += SLOT[mode]
     modes = [mode for mode, _ in plan]
     fuses = {k: block_spread(slots[0][0], k) for k in range(SLICES)}
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        share = wordline_share(handle.read())
     path = deck(workdir, "read_path.sp", "model_read_path.sp", header,
-                {f"rfuse{k}": fuses[k] for k in range(SLICES)}, control_sources(slots))
+                {f"rfuse{k}": fuses[k] for k in range(SLICES)}, control_sources(slots) + share)
     session.load(path)
     saves = ["vdd", "vref", "sl", "rwl", "saen"] + \
         [f"xs{k}.{name}" for k in range(SLICES) for name in ("bl", "strobe", "sb", "vr")] + \
@@ -259,7 +299,9 @@ def read_path(session, workdir, header, plan, shared, about=None):
             strobe = crossing(time, vector[f"xs{k}.strobe"], half, saen)
             if strobe > start + length:
                 raise SimulationError(f"the strobe of slice {k} rose outside its read")
-            sample = strobe - 50e-12
+            # the sample gates close on SB and VR as SAEN rises: the bitline, VREF and the
+            # column's nodes are taken just before, the instant at which the settling is taken
+            sample = saen - 50e-12
             at = {name: value_at(time, vector[name], sample) for name in ("vdd", "vref", "sl", "rwl")}
             bl = value_at(time, vector[f"xs{k}.bl"], sample)
             x = value_at(time, vector[f"x{k}"], sample)
@@ -275,8 +317,9 @@ def read_path(session, workdir, header, plan, shared, about=None):
                 searched[mode].append((delta, int(dout)))
             kept[mode]["vref_ratio"].append(at["vref"] / at["vdd"])
             kept[mode]["rwl"].append(at["rwl"])
-            kept[mode]["sb_step"].append(value_at(time, vector[f"xs{k}.sb"], sample) - bl)
-            kept[mode]["vr_step"].append(value_at(time, vector[f"xs{k}.vr"], sample) - at["vref"])
+            # steps that the closing gates give SB and VR, seen just before the strobe
+            kept[mode]["sb_step"].append(value_at(time, vector[f"xs{k}.sb"], strobe - 50e-12) - bl)
+            kept[mode]["vr_step"].append(value_at(time, vector[f"xs{k}.vr"], strobe - 50e-12) - at["vref"])
             before[mode].append((fuses[k], value_at(time, vector[f"xs{k}.bl"], saen - 50e-12),
                                  value_at(time, vector["sl"], saen - 50e-12), value_at(time, vector["vdd"], saen - 50e-12)))
         print(f"read path: read {index + 1} of {len(slots)} ({mode}), slice 0 at {fuses[0]:.0f} ohm, "

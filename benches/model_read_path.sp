@@ -1,6 +1,7 @@
 * read path of 12 columns for the sensing model
-* benches/model.py puts the kit header with mismatch, the cells, the fuse values and the
-* control sources of its read schedule (blpre_s rwl_en_s strong_s weak_s saen_s) in front.
+* benches/model.py puts the kit header with mismatch, the cells, the fuse values, the
+* control sources of its read schedule (blpre_s rwl_en_s strong_s weak_s saen_s) and the
+* wordline load rwl_share in front.
 
 * supplies through 1 ohm
 VDDS vdd_s 0 {vdd}
@@ -84,14 +85,8 @@ CL11 dout11 0 20f
 
 * Load RWL with the wordline devices and wiring of the 12 columns that are not simulated
 * here, because the booster drives 24 in the array and its level sets MN2's resistance.
-* Their channels sit at mid-rail, as in a read.
-.subckt rwl_share RWL MID VSS
-XMN2 MID RWL MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-XNISB MID RWL MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNISR MID RWL MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wiring of one slice's RWL, from its extraction
-CW RWL VSS 10.4f
-.ends rwl_share
+* benches/model.py writes rwl_share from the slice in the netlist that runs: its devices
+* gated by RWL, channels at mid-rail as in a read, and its capacitance on RWL.
 VMID mid 0 {vdd / 2}
 XSH0 rwl mid 0 rwl_share
 XSH1 rwl mid 0 rwl_share

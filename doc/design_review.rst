@@ -222,9 +222,12 @@ the fix, and the bench or run that covers it with its result where it has run.
        ff and 5.5% at ss (a read 15 ns after a read). With SAEN held for a whole
        clock the read after a read moves by at most 0.90%, and the neighbours'
        data by up to 2.02% at ss and 2.66% at ff (column 23, read, neighbours at
-       30 kohm), with brackets up to 0.64% wide. Not met against 2%, listed in
-       signoff/pending. The neighbours' read current moves SL and VDD, which the
-       plan budgets apart (at most 6% from SL).
+       30 kohm), with brackets up to 0.64% wide. The slice_read block bench at fs,
+       85 C put the shift on the SL driver's read pull-down (2.25%, and 0.46% with SL
+       held at 0 V), so the pull-down was doubled (note Neighbours' data through the
+       SL pull-down): 1.33% in that bench, but in make coupling still up to 2.09% at
+       ss and 2.17% at ff, with several of the cases' brackets left open. Not met
+       against 2% after three attempts, listed in signoff/pending.
    * - 25
      - There was no power-on reset, so with RST_N high the flip-flops' power-up
        state could short VPGM to VSS or program a fuse.

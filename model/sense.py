@@ -40,7 +40,7 @@ def settled_bitline(r_fuse, r_load, r_mn2, v_sl, vdd):
 
 def decision_level(vref, offset, settling):
     """Final bitline level at which the comparator flips: VREF at SAEN, the comparator's
-    offset referred to the bitline, and what the bitline still had to rise at the strobe."""
+    offset referred to the bitline at SAEN, and what the bitline still had to rise at SAEN."""
     return vref + offset + settling
 
 
@@ -57,7 +57,7 @@ class Path:
     vdd: float          # supply at the array's driver end
     vref: float         # VREF at SAEN
     offset: float       # comparator offset referred to the bitline, systematic
-    settling: float     # bitline rise still to come at the strobe
+    settling: float     # bitline rise still to come at SAEN
     r_load: float       # load resistor and switch at the decision level
     r_mn2: float        # MN2 at the threshold current
     r_pulldown: float   # source-line pull-down

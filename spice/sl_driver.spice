@@ -4,18 +4,21 @@
 * program switch, about 20 ohm (0.35 V at 18 mA) at VPGM 4.5 V, ss, 85 C
 XMPS SL GP VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=59.5 pd=429 ps=440
 
-* read pull-down, 2 ohm at VDD 1.60 V, ss, -40 C
-XMNS SL GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3600 l=0.5 nf=360 ad=522 as=524 pd=3876 ps=3890
+* read pull-down, twice the first cut's width: the 24 read currents share it, so its drop
+* made a column's threshold follow the other columns' data by up to 2.25% (design review
+* row 24); at this width the share is halved
+XMNS SL GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7200 l=0.5 nf=720 ad=1044 as=1048 pd=7752 ps=7780
 
-* pull-down gate chain, taper of four into about 5 pF
+* pull-down gate chain into about 11 pF; the last NMOS is doubled with the pull-down, so
+* the pull-down still turns off within a clock, before the program switch turns on
 XMND0N GD0 SL_PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND0P GD0 SL_PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND1N GD1 GD0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XMND1P GD1 GD0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
 XMND2N GD2 GD1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=36.6 ps=45.8
 XMND2P GD2 GD1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=10.4 pd=73.2 ps=82.4
-XMND3N GN GD2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=128 l=0.5 nf=16 ad=18.6 as=19.7 pd=146 ps=155
-* The pull-up is a third of the taper on purpose: SL then falls over a few ns at the end of
+XMND3N GN GD2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=32 ad=37.2 as=39.4 pd=292 ps=310
+* The pull-up is weak on purpose: SL then falls over a few ns at the end of
 * a program, so the drain capacitance of each intact column discharges through its fuse at
 * under 1 mA, and SL is still down within two clocks at ss for a verify that follows.
 XMND3P GN GD2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=13.9 as=15.1 pd=110 ps=119

@@ -132,5 +132,32 @@ mean, deviation = model.spread_stats([1.0, 2.0, 3.0], 3)
 check("spread of three values", close(mean, 2.0) and close(deviation, 1.0))
 check("spread refuses too few values", raises(model.spread_stats, [1.0, 2.0], 3))
 
+# wordline load of the absent columns, from a slice netlist
+slice_text = """* two cells
+.subckt other A RWL VSS
+X1 A RWL A VSS sky130_fd_pr__nfet_g5v0d10v5 w=99 l=0.5
+.ends other
+.subckt slice X VDD VSS RWL VREF
+X1 X RWL bl VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=0.5
++ m=2
+X2 VREF RWL vrpass VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X3 bl VREF sb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw1 RWL VSS 3e-15
+Cw2 bl RWL 2e-15
+Cw3 bl VSS 7e-15
+.ends slice
+"""
+share = model.wordline_share(slice_text)
+check("wordline load takes the devices gated by RWL, from the slice alone",
+      [line.split()[0] for line in share if line.startswith("X")] == ["X1", "X2"])
+check("wordline load keeps a continued line's parameters", "m=2" in share[1] and "w=3.5" in share[1])
+check("wordline load puts drain and source at MID", all(line.split()[1:4] == ["MID", "RWL", "MID"] for line in share[1:3]))
+check("wordline load sums the capacitance on RWL alone", close(float(share[-2].split()[3]), 5e-15, 1e-21))
+check("wordline load refuses a netlist without the slice", raises(model.wordline_share, slice_text.replace("slice", "cell")))
+check("wordline load refuses a slice with nothing on RWL",
+      raises(model.wordline_share, slice_text.replace(" RWL bl", " G bl").replace(" RWL vrpass", " G vrpass")))
+check("wordline load refuses a PMOS on RWL", raises(model.wordline_share, slice_text.replace("X2 VREF RWL vrpass VSS sky130_fd_pr__nfet", "X2 VREF RWL vrpass VSS sky130_fd_pr__pfet")))
+check("wordline load refuses a garbled capacitance", raises(model.wordline_share, slice_text.replace("3e-15", "three")))
+
 print(f"{failures} failed")
 sys.exit(1 if failures else 0)

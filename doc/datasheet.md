@@ -150,7 +150,7 @@ model/sense.py computes each threshold from the bitline divider as
 
 R_th = R_load (VREF + V_os) / (VDD - VREF - V_os) - R_MN2 - ΔR_SL,
 
-with the bitline's and VREF's settling at SAEN as terms of their own. The model bench (`model`) takes every parameter from block runs at the same corner: the load branch and its switch at VREF from slow ramps of X in 12 slices, MN2's resistance at the threshold current, the SL pull-down and strap resistance from a current ramp, the comparators' shared offset and VREF at SAEN from a read-path run of 12 slices with the periphery (sl_driver, rwl_boost, sense_ref, match_keeper) and stand-in control timing through kit drivers, and the offset sigma from a fixed-seed mismatch run of the same read path. The read path loads RWL with the wordline devices of the 12 columns that it does not simulate. The bench then searches the read threshold of every column on the whole circuit in three reads and compares.
+with the bitline's and VREF's settling at SAEN as terms of their own. The model bench (`model`) takes every parameter from block runs at the same corner: the load branch and its switch at VREF from slow ramps of X in 12 slices, MN2's resistance at the threshold current, the SL pull-down and strap resistance from a current ramp, the comparators' shared offset and VREF at SAEN from a read-path run of 12 slices with the periphery (sl_driver, rwl_boost, sense_ref, match_keeper) and stand-in control timing through kit drivers, and the offset sigma from a fixed-seed mismatch run of the same read path. The read path loads RWL with the wordline devices and RWL wiring of the 12 columns that it does not simulate, written from the slice in the netlist that runs. The offset, VREF and the settling are all taken 50 ps before SAEN, the instant at which the sample gates close on the comparator's inputs (the note Model's offset taken at the strobe). The bench then searches the read threshold of every column on the whole circuit in three reads and compares.
 
 The table comes from the model bench in run df1859c. The transistor thresholds are those of the bench's own three-read search on the whole circuit (extracted slice, RTL sequencer).
 

@@ -20,6 +20,7 @@ Each figure is the CPU time (user plus system) of one `signoff sim` run of one b
 | Clock of verify_hold stopped after twelve cycles, largest step 5 ns | verify_hold, ff | 507 s | 63 s, PFB at 0.994 VDD in both |
 | Relative tolerance 2e-3 in the pattern deck | pattern, tt | 564 s | 507 s, 0 wrong bits in both |
 | Gear integration in the pattern deck | pattern, tt | 564 s | stopped at 760 s, slower; not adopted |
+| Threshold search with its three reads first, 20 ns each, then its three verifies, 30 ns each (150 ns in place of 180 ns) | thresholds, ss | 180 ns of transient | the second verify waited for the first one's compare, its SAEN rose 28.8 ns into its slot and its strobe fell after it, so the run stopped; not adopted, because a verify takes about eight clocks and a read four in any order |
 
 The pattern run before the finger merge also spent 992 s of system time, because the machine was short of memory at the time, so its user time (910 s) is the figure compared. The access bench with the kit-cell sequencer held 4.3 GB on the unmerged extracted slice. The power-up bench's peak fuse current was 0.011 mA with the 10 ns step and 0.006 mA with the 50 ns step, both far below the 0.1 mA of the plan, so the longer step was kept.
 

@@ -17,7 +17,7 @@ GDS := build/gds/slice.gds build/gds/slice_row.gds
 EXTRACTED := build/extracted/slice_merged.spice
 
 .PHONY: all pattern netlist layout extract plots array check-array tests check crossings \
-	coupling sl_one_column vref_wake tables clean
+	coupling sl_one_column vref_wake vref_data tables clean
 
 all: pattern
 
@@ -99,6 +99,10 @@ sl_one_column: netlist extract
 # finding 13: reads right after power-up, at the slow corner
 vref_wake: netlist extract
 	$(SIGNOFF) sim $(TARGETS) vref_wake --corner ss --out build/vref_wake
+
+# finding 24: VREF at SAEN against the columns' data, at ss
+vref_data: netlist extract
+	$(SIGNOFF) sim $(TARGETS) vref_data --corner ss --out build/vref_data
 
 # sizing tables
 tables:

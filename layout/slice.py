@@ -39,6 +39,12 @@ SUPPLY_NETS = ("VSS", "VDD")
 LINE_NETS = ("VPGM", "RWL", "BLPRE", "STRONG_N", "WEAK_N", "SAEN", "DCLR", "CLR_HV", "COMP_EN", "MATCH", "VREF")
 BOTTOM_PINS = ("PGM_COL", "PD", "DOUT")
 PROBED = ("BL", "SB", "VR")
+# Nets of the bitline's side and of VREF's side of the comparator. Before SAEN, VR and VRPASS
+# are joined to the VREF line of all 24 columns, so every femtofarad between the two sides
+# carries the columns' bitline levels onto VREF. Their met2 spines keep this far apart.
+BITLINE_SIDE = ("BL", "SB", "SBPASS")
+VREF_SIDE = ("VREF", "VR", "VRPASS")
+SIDE_APART = 3.0
 
 # Device groups, bands and pairs
 GROUPS = {
@@ -694,9 +700,13 @@ def place_spines(regions, channels, spans):
         centre = sum(pins) / len(pins) if pins else PITCH_UM / 2
         steps = int((PITCH_UM - 2 * SPINE_EDGE) / 0.05 + 1e-6) + 1
         candidates = [snap(x) for _, x, _ in pins_of(channels, net)] + [SPINE_EDGE + 0.05 * k for k in range(steps)]
+        facing = VREF_SIDE if net in BITLINE_SIDE else BITLINE_SIDE if net in VREF_SIDE else ()
+        apart = [spines[other] for other in facing if other in spines
+                 and spans[other][0] <= high and low <= spans[other][1]]
         free = [x for x in candidates
                 if all(abs(x - other) >= (0.42 if same else RISER_PITCH) or (same and abs(x - other) < 0.01)
-                       for other, same in taken)]
+                       for other, same in taken)
+                and all(abs(x - other) >= SIDE_APART for other in apart)]
         if not free:
             raise SystemExit(f"no room for the spine of {net} across regions {low}..{high}")
         if high - low > 8:

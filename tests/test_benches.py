@@ -1170,10 +1170,29 @@ def test_slice_read(work):
                number(log, f"{mode}_bracket_ok") != 1, f"(got {printed(log, (f'{mode}_bracket_ok',))})")
 
 
+def test_vref_data():
+    import vref_data
+    ratios = [0.5, 0.503, 0.4988, 0.501]
+    expect("vref_data: the largest distance from one half, above it", close(vref_data.ratio_error_pct(ratios), 0.6, 1e-9))
+    expect("vref_data: the largest distance from one half, below it",
+           close(vref_data.ratio_error_pct([0.5005, 0.497, 0.5012]), 0.6, 1e-9))
+    expect("vref_data: the distance from one half in either order",
+           vref_data.ratio_error_pct(list(reversed(ratios))) == vref_data.ratio_error_pct(ratios))
+    expect("vref_data: no reads is refused", raises(vref_data.ratio_error_pct, []))
+    data = [30000.0, 30000.0, 75.0, 75.0]
+    swing = vref_data.swing_pct([0.502, 0.504, 0.499, 0.497], data, 30000.0, 75.0)
+    expect("vref_data: the swing is the high data's mean less the low data's", close(swing, 1.0, 1e-9), f"(got {swing})")
+    expect("vref_data: the swing changes sign with the data",
+           close(vref_data.swing_pct([0.499, 0.497, 0.502, 0.504], data, 30000.0, 75.0), -1.0, 1e-9))
+    expect("vref_data: a ratio missing for a read is refused", raises(vref_data.swing_pct, [0.5] * 3, data, 30000.0, 75.0))
+    expect("vref_data: reads of one data set alone are refused",
+           raises(vref_data.swing_pct, [0.5] * 2, [75.0, 75.0], 30000.0, 75.0))
+
+
 TESTS = (test_divider, test_column, test_offsets, test_search_loop, test_waveforms, test_threshold_helpers,
          test_link_cosim, test_report, test_session, test_access, test_pattern, test_program, test_verify_flip,
          test_verify_hold, test_energy, test_powerup, test_slice_program, test_vref_wake, test_powerup_forced,
-         test_sense_ref, test_level_shifter, test_por, test_rwl_boost, test_sl_driver, test_slice_read)
+         test_sense_ref, test_level_shifter, test_por, test_rwl_boost, test_sl_driver, test_slice_read, test_vref_data)
 
 
 def main():

@@ -185,14 +185,21 @@ def shared_resistance(columns, mode, offset):
     return math.exp(u1 + (u2 - u1) * (offset - g1) / (g2 - g1))
 
 
-def aim_interval(low, high, bias):
+def aim_interval(low, high, bias, least=0.0):
     """Offsets over which the third read of a mode spreads the columns: the interval that
     the decisions leave, and the same interval moved back by how far the placed read
     landed from its aim. The placed read misses through VREF moving between reads, which
-    repeats in the third read, or through the spread points themselves, which does not."""
+    repeats in the third read, or through the spread points themselves, which does not.
+    An interval narrower than least is widened to it about its middle: decisions a few
+    tens of microvolts apart can disagree, and a read lands only to about half a
+    millivolt, so a narrow interval can leave a column with decisions on one side only."""
     if not low < high:
         raise ValueError(f"offset interval {1000 * low:+.2f} to {1000 * high:+.2f} mV is empty")
-    return min(low, low - bias), max(high, high - bias)
+    low, high = min(low, low - bias), max(high, high - bias)
+    if high - low < least:
+        middle = (low + high) / 2
+        low, high = middle - least / 2, middle + least / 2
+    return low, high
 
 
 def clear_of(target, decided, margin):

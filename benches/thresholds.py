@@ -23,6 +23,9 @@ FIRST_SLOT = 5e-9
 STEP = 0.004
 # least distance in SB - VR of a read from the column's own earlier decisions
 MARGIN = 0.00025
+# least width in SB - VR over which the third read spreads the columns, four times how
+# far a placed read can land from its aim
+LEAST = 0.002
 # first read of a mode: the columns spread over this range, which holds the thresholds
 # of every corner with room to spare
 SPREAD = {"read": (1400.0, 4000.0), "verify": (8000.0, 22000.0)}
@@ -225,7 +228,7 @@ def interleave(state, mode, bias):
     if interval is None:
         raise ValueError(f"the decisions of {mode} mode do not bound the shared offset")
     print(f"{mode}: shared offset between {1000 * interval[0]:+.2f} and {1000 * interval[1]:+.2f} mV", file=sys.stderr)
-    low, high = aim_interval(*interval, bias)
+    low, high = aim_interval(*interval, bias, LEAST)
     targets = {}
     for k, column in state.items():
         targets[k] = clear_of(low + (high - low) * (rank(k) + 0.5) / COLUMNS, decisions([column], mode), MARGIN)

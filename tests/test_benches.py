@@ -214,6 +214,13 @@ def test_offsets():
                close(found[0], expected[0], 1e-12) and close(found[1], expected[1], 1e-12), f"got {found}")
     expect("aim interval without a miss is the decided one", aim_interval(0.001, 0.002, 0.0) == (0.001, 0.002))
     expect("aim interval refuses an empty interval", raises(aim_interval, 0.002, 0.001, 0.0))
+    found = aim_interval(0.00544, 0.00553, 0.0, 0.002)
+    expect("a narrow aim interval is widened to the least width about its middle",
+           close(found[0], 0.004485, 1e-12) and close(found[1], 0.006485, 1e-12), f"got {found}")
+    found = aim_interval(0.00544, 0.00553, 0.0005, 0.002)
+    expect("a narrow aim interval is widened about the middle of its shifted span",
+           close(found[0], 0.0042350, 1e-12) and close(found[1], 0.0062350, 1e-12), f"got {found}")
+    expect("an aim interval wider than the least width is kept", aim_interval(0.001, 0.004, 0.0, 0.002) == (0.001, 0.004))
 
     # a read is kept clear of the column's own decisions, on the side each left open
     expect("a target near a 0 moves above it", close(clear_of(0.0021, [(0.002, 0)], 0.0005), 0.0025, 1e-12))

@@ -202,13 +202,22 @@ def aim_interval(low, high, bias, least=0.0):
     return low, high
 
 
-def clear_of(target, decided, margin):
-    """Move a column's next SB - VR off its own earlier decisions (value, DOUT): a read
-    within margin of one repeats it, and two reads that close can disagree. The target
-    steps past the nearest decision to the side that it left open, above a 0 and below a 1."""
-    if not decided:
-        return target
-    value, dout = min(decided, key=lambda pair: abs(pair[0] - target))
-    if abs(target - value) < margin:
-        return value - margin if dout else value + margin
+def open_side(target, decided, margin):
+    """Keep a column's next SB - VR on the side that its own decisions (value, DOUT) left
+    open, at least margin past them: above its highest 0 while it has no 1, below its
+    lowest 1 while it has no 0, and within its own bracket, clear of both ends where there
+    is room, once it has both. A read on the decided side adds nothing to the column's own
+    bracket, and since the comparator's decision moves by up to about a millivolt from
+    read to read, such a read can contradict the column's earlier decision."""
+    zeros = [value for value, dout in decided if not dout]
+    ones = [value for value, dout in decided if dout]
+    if zeros and not ones:
+        return max(target, max(zeros) + margin)
+    if ones and not zeros:
+        return min(target, min(ones) - margin)
+    if zeros and ones:
+        low, high = max(zeros) + margin, min(ones) - margin
+        if low <= high:
+            return min(max(target, low), high)
+        return (max(zeros) + min(ones)) / 2
     return target

@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngspice_session import Session, SimulationError, crossing, value_at  # noqa: E402
-from search import (MODES, Column, aim_interval, clear_of, common_offset, decisions, shared_bracket,  # noqa: E402
+from search import (MODES, Column, aim_interval, common_offset, decisions, open_side, shared_bracket,  # noqa: E402
                     shared_resistance)
 
 COLUMNS = 24
@@ -21,10 +21,10 @@ PERIOD = 5e-9
 FIRST_SLOT = 5e-9
 # step in SB - VR across the last decision, 0.45% of a read threshold at tt
 STEP = 0.004
-# least distance in SB - VR of a read from the column's own earlier decisions
-MARGIN = 0.00025
-# least width in SB - VR over which the third read spreads the columns, four times how
-# far a placed read can land from its aim
+# least width in SB - VR over which the third read spreads the columns, and its least
+# distance from the column's own earlier decision, on the side that it left open: four
+# times how far a placed read lands from its aim, twice how far the comparator's decision
+# moves from one read to the next
 LEAST = 0.002
 # first read of a mode: the columns spread over this range, which holds the thresholds
 # of every corner with room to spare
@@ -231,7 +231,9 @@ def interleave(state, mode, bias):
     low, high = aim_interval(*interval, bias, LEAST)
     targets = {}
     for k, column in state.items():
-        targets[k] = clear_of(low + (high - low) * (rank(k) + 0.5) / COLUMNS, decisions([column], mode), MARGIN)
+        # on the side that the column's own decision left open, past it by LEAST, since the
+        # comparator's decision can move by about a millivolt from one read to the next
+        targets[k] = open_side(low + (high - low) * (rank(k) + 0.5) / COLUMNS, decisions([column], mode), LEAST)
     return targets
 
 

@@ -278,3 +278,28 @@ the fix, and the bench or run that covers it with its result where it has run.
        went from 1.26% to 0.08%, and the model bench's offset sigma at ss from
        11.5 to 3.0 mV. logic_bench: 0 failures against the reference model with
        the new SAEN.
+   * - 30
+     - In the extracted slice the nets of the comparator's bitline side (BL,
+       SBPASS, SB) had 5.05 fF to those of its VREF side (VREF, VRPASS, VR), most
+       of it between two met2 spines side by side. Until SAEN the VREF side is
+       joined to the VREF line of all 24 columns, so every column's bitline level
+       reached VREF: at ss VREF at SAEN stood 0.70% above VDD/2 with every fuse at
+       30 kohm and 0.24% below with every fuse at 75 ohm, against the plan's 0.5%.
+     - Serious
+     - layout/slice.py keeps the met2 spines of the two sides at least 3 um apart
+       (note Bitline levels on VREF through the slice's wiring). The coupling fell
+       to 2.98 fF.
+     - make vref_data at ss (24 reads, every fuse at 30 kohm, then 75 ohm, then
+       30 kohm; extracted slice, RTL sequencer): VREF at SAEN at most 0.38% from
+       VDD/2, and 0.56% of VDD/2 between the two data sets, from 0.95%.
+   * - 31
+     - The sensing model took the comparators' offset from the bitline just before
+       the strobe, but the settling from the bitline just before SAEN. The closing
+       sample gates lift the bitline between the two, so the model counted a step
+       that the comparator never sees, and its read threshold lay 7 to 8% above the
+       transistors' at ff.
+     - Moderate
+     - The model bench takes the bitline, VREF and the column's nodes just before
+       SAEN for every term (note Model's offset taken at the strobe).
+     - model bench: model_agreement at most 1.8% at every corner in CI, from 8.3%
+       at ff.

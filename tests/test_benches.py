@@ -16,7 +16,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import thresholds  # noqa: E402
 from ngspice_session import Session, SimulationError, crossing, value_at  # noqa: E402
-from search import Column, Divider, aim_interval, clear_of, common_offset, shared_bracket, shared_resistance  # noqa: E402
+from search import Column, Divider, aim_interval, common_offset, open_side, shared_bracket, shared_resistance  # noqa: E402
 
 WORD = [0, 0, 1, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1]
 BLOWN = [k for k in range(24) if WORD[k]]
@@ -222,15 +222,18 @@ def test_offsets():
            close(found[0], 0.0042350, 1e-12) and close(found[1], 0.0062350, 1e-12), f"got {found}")
     expect("an aim interval wider than the least width is kept", aim_interval(0.001, 0.004, 0.0, 0.002) == (0.001, 0.004))
 
-    # a read is kept clear of the column's own decisions, on the side each left open
-    expect("a target near a 0 moves above it", close(clear_of(0.0021, [(0.002, 0)], 0.0005), 0.0025, 1e-12))
-    expect("a target near a 1 moves below it", close(clear_of(0.0021, [(0.002, 1)], 0.0005), 0.0015, 1e-12))
-    expect("a target clear of every decision stays", clear_of(0.004, [(0.002, 0), (0.006, 1)], 0.0005) == 0.004)
-    for label, decided in (("0 first", [(0.002, 0), (0.0026, 1)]), ("1 first", [(0.0026, 1), (0.002, 0)])):
-        found = clear_of(0.0022, decided, 0.0005)
-        expect(f"a target near two decisions steps past the nearer ({label})", close(found, 0.0025, 1e-12),
-               f"got {found}")
-    expect("a target with no decisions stays", clear_of(0.003, [], 0.0005) == 0.003)
+    # the third read goes to the side that the column's own decisions left open
+    expect("a target below a lone 0 moves above it by the margin", close(open_side(0.0012, [(0.002, 0)], 0.0005), 0.0025, 1e-12))
+    expect("a target above a lone 1 moves below it by the margin", close(open_side(0.0031, [(0.002, 1)], 0.0005), 0.0015, 1e-12))
+    expect("a target well above a lone 0 stays", open_side(0.004, [(0.002, 0)], 0.0005) == 0.004)
+    expect("a target well below a lone 1 stays", open_side(0.001, [(0.002, 1)], 0.0005) == 0.001)
+    for label, decided in (("0 first", [(0.001, 0), (0.0005, 0), (0.004, 1)]), ("1 first", [(0.004, 1), (0.0005, 0), (0.001, 0)])):
+        expect(f"a target outside the own bracket is pulled inside it, clear of its ends ({label})",
+               close(open_side(0.0001, decided, 0.0005), 0.0015, 1e-12) and close(open_side(0.009, decided, 0.0005), 0.0035, 1e-12))
+        expect(f"a target inside the own bracket stays ({label})", open_side(0.002, decided, 0.0005) == 0.002)
+    expect("a bracket narrower than twice the margin gives its middle",
+           close(open_side(0.0, [(0.002, 0), (0.0026, 1)], 0.0005), 0.0023, 1e-12))
+    expect("a target with no decisions stays", open_side(0.003, [], 0.0005) == 0.003)
 
     # bracket of every column's later decisions, columns in both orders
     first, second = Column(0.004), Column(0.004)

@@ -226,8 +226,10 @@ the fix, and the bench or run that covers it with its result where it has run.
        85 C put the shift on the SL driver's read pull-down (2.25%, and 0.46% with SL
        held at 0 V), so the pull-down was doubled (note Neighbours' data through the
        SL pull-down): 1.33% in that bench, but in make coupling still up to 2.09% at
-       ss and 2.17% at ff, with several of the cases' brackets left open. Not met
-       against 2% after three attempts, listed in signoff/pending.
+       ss and 2.17% at ff. make vref_data then found the bitline levels reaching VREF
+       through the slice's wiring (row 30); with that mended, make coupling gave up
+       to 1.68% at ss and 2.62% at ff, with 2 and 3 of the cases' brackets left open
+       by DOUT. Not met against 2% after three attempts, listed in signoff/pending.
    * - 25
      - There was no power-on reset, so with RST_N high the flip-flops' power-up
        state could short VPGM to VSS or program a fuse.
@@ -301,5 +303,5 @@ the fix, and the bench or run that covers it with its result where it has run.
      - Moderate
      - The model bench takes the bitline, VREF and the column's nodes just before
        SAEN for every term (note Model's offset taken at the strobe).
-     - model bench: model_agreement at most 1.8% at every corner in CI, from 8.3%
-       at ff.
+     - model bench in the CI of a9295a3: model_agreement 0.34 to 1.26% at the five
+       corners, from 8.3% at ff in the CI of df1859c.

@@ -22,7 +22,7 @@ Each column has a large program NMOS (MN1) and a small read NMOS (MN2) on its fu
                                CLK RST_N RD TM_EN PGM A[4:0] DIN
 ```
 
-The figures in this datasheet come from the clean-clone CI run of commit df1859c, unless a paragraph names another run. Every figure says whether it comes from the model, the schematic or the extracted slice.
+The figures in this datasheet come from the clean-clone CI run of commit a9295a3, unless a paragraph names another run. Every figure says whether it comes from the model, the schematic or the extracted slice.
 
 ## Pins
 
@@ -67,7 +67,7 @@ The waveforms above come from the sequencer's RTL (rtl/sequencer.sv of commit df
 
 **Program.** Set A and DIN and raise PGM. At the first edge that samples PGM high after it was low, A and DIN are registered, and DIN is written into PD[A] one clock later. If the memory is idle and RD is not sampled at the same edge, the program starts. One clock apart, the source-line pull-down turns off (SL_PD), the source line is switched to VPGM (SL_PGM), and the program NMOS of column A turns on (PGM_COL) if DIN is 1. When PGM is sampled low, these steps are undone in reverse order, one clock each. The program time is the width of PGM. No blow time is given here, because the fuse is a bench model. A and DIN may change once PGM has been sampled high, because the decoder uses their registered values.
 
-| Timing | Value | Figure in run df1859c |
+| Timing | Value | Figure in run a9295a3 |
 |---|---|---|
 | RD to valid DOUT, 1.60 V, ss, -40 C | at most 20 ns | 12.05 ns |
 | SAEN after E0, read | 1 clock, high for 1 clock | |
@@ -79,25 +79,25 @@ The waveforms above come from the sequencer's RTL (rtl/sequencer.sv of commit df
 
 ## Results
 
-The whole-circuit rows run on ullage_top with the bit slice as drawn by layout/slice.py and extracted by Magic with its wiring capacitance, in all 24 columns with the SL, VDD and VSS strap resistance between them. The other blocks (sl_driver, rwl_boost, sense_ref, match_keeper, por) are schematics with estimated wire loads, which is why the sign-off table calls each figure "met on the schematic". The Logic column says how the sequencer was simulated. RTL is its SystemVerilog in Icarus through ngspice's d_cosim behind kit output buffers, and cells is its kit standard-cell netlist as transistors. The sign-off of signoff/ullage.toml in run df1859c ended SIGNOFF OPEN, with its one failing item, the planted model fault that is no longer caught, on the pending list.
+The whole-circuit rows run on ullage_top with the bit slice as drawn by layout/slice.py and extracted by Magic with its wiring capacitance, in all 24 columns with the SL, VDD and VSS strap resistance between them. The other blocks (sl_driver, rwl_boost, sense_ref, match_keeper, por) are schematics with estimated wire loads, which is why the sign-off table calls each figure "met on the schematic". The Logic column says how the sequencer was simulated. RTL is its SystemVerilog in Icarus through ngspice's d_cosim behind kit output buffers, and cells is its kit standard-cell netlist as transistors. The sign-off of signoff/ullage.toml in run a9295a3 ended SIGNOFF OPEN, with its one failing item, the first planted model fault, which the model follows, on the pending list.
 
 | Row | Limit | Typical (tt) | Worst | At | Source | Logic |
 |---|---|---|---|---|---|---|
 | function (pattern bench) | 0 wrong bits | 0 | 0 | every corner | extracted slice | RTL |
-| read_threshold | 1 to 5 kohm | 2.52 to 2.54 kohm | 2.05 / 3.03 kohm | fs / sf | extracted slice | RTL |
-| read_threshold_mismatch | 1 to 5 kohm | | 2.83 / 3.07 kohm | ss, -40 C / ss, 85 C | extracted slice | RTL |
+| read_threshold | 1 to 5 kohm | 2.53 to 2.54 kohm | 2.06 / 3.04 kohm | fs / sf | extracted slice | RTL |
+| read_threshold_mismatch | 1 to 5 kohm | | 2.85 / 3.07 kohm | ss, 85 C / ss, 85 C | extracted slice | RTL |
 | verify_threshold | 8 to 20 kohm | 14.1 to 14.2 kohm | 11.5 / 17.3 kohm | fs / sf | extracted slice | RTL |
-| verify_threshold_mismatch | 8 to 20 kohm | | 15.3 / 17.3 kohm | ss, -40 C / ss, 85 C | extracted slice | RTL |
+| verify_threshold_mismatch | 8 to 20 kohm | | 15.3 / 17.4 kohm | ss, -40 C / ss, 85 C | extracted slice | RTL |
 | program_current | at least 15 mA | | 20.4 mA | ss, 85 C, VPGM 4.5 V, column 23 | extracted slice | RTL |
 | slice_program_current | at least 15 mA | | 20.7 mA | ss, 85 C, one slice | extracted slice | none |
 | access_time | at most 20 ns | | 12.05 ns | ss | extracted slice | cells |
 | pfb_fall | at most 10 ns | 1.65 ns | 2.60 ns | ss | extracted slice | RTL |
 | pfb_hold | at least 0.9 VDD | | 0.994 VDD | ff | extracted slice | RTL |
 | read_energy | at most 400 pJ | 236 pJ | | tt | extracted slice | cells |
-| powerup (fuse current) | at most 1 mA | 0.0070 mA | 0.0147 mA | fs | extracted slice | cells |
+| powerup (fuse current) | at most 1 mA | 0.0066 mA | 0.0135 mA | fs | extracted slice | cells |
 | powerup_vpgm_idle | at most 100 uA | 4.2 uA | 6.8 uA | fs | extracted slice | cells |
-| model_agreement | at most 10% | 2.2% | 8.3% | ff | model against extracted slice | RTL |
-| read_fail_rate (stretch) | below 10 ppm | 1.9e-6 ppm | 2.4e-4 ppm | sf | model | |
+| model_agreement | at most 10% | 1.11% | 1.26% | ff | model against extracted slice | RTL |
+| read_fail_rate (stretch) | below 10 ppm | 3.5e-6 ppm | 1.3e-4 ppm | sf | model | |
 | logic_bench | 0 failures | | 0 in 493725 checks | | Icarus | RTL |
 | logic_reset | 0 unknown outputs | | 0 in 42226 checks | | Icarus | RTL and cells |
 | setup slack, slow / fast | not negative | | +0.034 / +0.741 ns | ss_n40C_1v60 / ff_100C_1v95, 5% derate | routed sequencer | cells |
@@ -108,23 +108,23 @@ The slice_program_current row comes from signoff/slice.toml, in which the slice 
 
 ## Thresholds over corners and temperature
 
-![Read and verify thresholds of every column at each corner and each ss mismatch sample, run df1859c](thresholds.png)
+![Read and verify thresholds of every column at each corner and each ss mismatch sample, run a9295a3](thresholds.png)
 
 Each corner runs at its own supply and temperature (tt 1.80 V, 25 C; ss 1.60 V, -40 C; ff 1.98 V, 85 C; fs 1.60 V, -40 C; sf 1.60 V, 85 C). The mismatch runs are five fixed-seed samples at ss and 1.60 V at each end of the temperature range. The dashed lines are the specification's limits.
 
 | Run | Read threshold | Verify threshold | Verify over read |
 |---|---|---|---|
-| tt | 2.52 to 2.54 kohm | 14.1 to 14.2 kohm | 5.6 |
+| tt | 2.53 to 2.54 kohm | 14.1 to 14.2 kohm | 5.6 |
 | ss | 2.94 kohm | 15.9 kohm | 5.4 |
-| ff | 2.12 to 2.14 kohm | 12.1 kohm | 5.7 |
-| fs | 2.05 to 2.07 kohm | 11.5 to 11.6 kohm | 5.6 |
-| sf | 3.02 to 3.03 kohm | 17.3 kohm | 5.7 |
-| ss, -40 C, 5 samples | 2.83 to 3.05 kohm | 15.3 to 16.3 kohm | 5.2 to 5.6 |
-| ss, 85 C, 5 samples | 2.85 to 3.07 kohm | 16.2 to 17.3 kohm | 5.5 to 6.0 |
+| ff | 2.13 to 2.14 kohm | 12.0 to 12.1 kohm | 5.6 |
+| fs | 2.06 to 2.07 kohm | 11.5 to 11.6 kohm | 5.6 |
+| sf | 3.03 to 3.04 kohm | 17.3 kohm | 5.7 |
+| ss, -40 C, 5 samples | 2.86 to 3.05 kohm | 15.3 to 16.2 kohm | 5.2 to 5.6 |
+| ss, 85 C, 5 samples | 2.85 to 3.07 kohm | 16.1 to 17.4 kohm | 5.5 to 5.9 |
 
 The read threshold follows the poly resistor's corner, lowest with low resistors (ff, fs) and highest with high ones (ss, sf). The verify threshold rises by about 7% from -40 to 85 C at ss, while the read threshold hardly moves. Every column's verify threshold is at least 5.2 times its read threshold.
 
-Each threshold is found by a search of six reads, and DOUT brackets it to within 0.06% (tt) to 0.12% (ss) at the five corners. In the mismatch samples every threshold was bracketed by DOUT, to within 0.74 to 2.5%, because the columns no longer share one offset there. Two effects outside CI also move the threshold. A column's threshold moves by up to 2.02% at ss and 2.66% at ff when the other 23 fuses are at 30 kohm, and by at most 0.90% in a read 15 ns after a read, against 2% (make coupling, extracted slice, RTL sequencer, listed as open). Most of the data's effect is the neighbours' read current on SL and VDD. VREF at SAEN settles 0.11% below VDD/2 at ss (make vref_wake).
+Each threshold is found by a search of six reads, and DOUT brackets it to within 0.056% (tt) to 0.19% (sf) at the five corners. In the mismatch samples every threshold was bracketed by DOUT, to within 1.1 to 2.3%, because the columns no longer share one offset there. Two effects outside CI also move the threshold. A column's threshold moves by up to 1.68% at ss and 2.62% at ff with the other 23 fuses at 75 ohm or 30 kohm, and by at most 1.01% in a read 15 ns after a read, against 2% (make coupling on the tree of 565c90f with the layout change of 1208120, extracted slice, RTL sequencer; listed as open). The data reach the threshold through the shared SL pull-down, now twice as wide, and through the slice's wiring between the bitline's and VREF's sides, now 2.98 fF: with every fuse at 30 kohm VREF at SAEN stands 0.26 to 0.38% above VDD/2 at ss, and with every fuse at 75 ohm 0.21 to 0.26% below (make vref_data, commit 1208120). VREF at SAEN settles 0.11% below VDD/2 at ss after power-up (make vref_wake, tree of cd735b8).
 
 ## Program current
 
@@ -140,7 +140,7 @@ One read of an unblown word takes 236 pJ from the supplies at tt, 1.80 V, 25 C (
 
 ## Power-up and wake time
 
-While VDD is absent, an interlock holds every program gate low and the source-line switch off whatever VPGM does, and a power-on reset in the VDD domain holds the sequencer in reset until VDD is valid. With every fuse at 75 ohm, ramps of 100 ns and 10 us in either order, and RST_N low or high, the largest fuse current during power-up was 0.0147 mA at fs (powerup row, sequencer as cells). With the dangerous register states forced at VDD 1.0 V it was 0.0047 mA at fs (powerup_forced). VPGM drew at most 7.0 uA once both supplies were up.
+While VDD is absent, an interlock holds every program gate low and the source-line switch off whatever VPGM does, and a power-on reset in the VDD domain holds the sequencer in reset until VDD is valid. With every fuse at 75 ohm, ramps of 100 ns and 10 us in either order, and RST_N low or high, the largest fuse current during power-up was 0.0135 mA at fs (powerup row, sequencer as cells). With the dangerous register states forced at VDD 1.0 V it was 0.0047 mA at fs (powerup_forced). VPGM drew at most 7.0 uA once both supplies were up.
 
 VREF comes from an always-on divider on 12 pF of decoupling, half of it to VDD and half to VSS. A word read 0.5 to 12 us after a 100 ns supply ramp at ss came out right every time. Against VDD at the same moment, VREF at SAEN was 2.9% low at 2 us, 0.23% low at 6 us and 0.11 to 0.14% low from 8 us on (make vref_wake at ss, extracted slice, RTL sequencer). Wait at least 6 us after VDD is stable before a read whose threshold must hold to the figures above.
 
@@ -152,36 +152,36 @@ R_th = R_load (VREF + V_os) / (VDD - VREF - V_os) - R_MN2 - ΔR_SL,
 
 with the bitline's and VREF's settling at SAEN as terms of their own. The model bench (`model`) takes every parameter from block runs at the same corner: the load branch and its switch at VREF from slow ramps of X in 12 slices, MN2's resistance at the threshold current, the SL pull-down and strap resistance from a current ramp, the comparators' shared offset and VREF at SAEN from a read-path run of 12 slices with the periphery (sl_driver, rwl_boost, sense_ref, match_keeper) and stand-in control timing through kit drivers, and the offset sigma from a fixed-seed mismatch run of the same read path. The read path loads RWL with the wordline devices and RWL wiring of the 12 columns that it does not simulate, written from the slice in the netlist that runs. The offset, VREF and the settling are all taken 50 ps before SAEN, the instant at which the sample gates close on the comparator's inputs (the note Model's offset taken at the strobe). The bench then searches the read threshold of every column on the whole circuit in three reads and compares.
 
-The table comes from the model bench in run df1859c. The transistor thresholds are those of the bench's own three-read search on the whole circuit (extracted slice, RTL sequencer).
+The table comes from the model bench in run a9295a3. The transistor thresholds are those of the bench's own three-read search on the whole circuit (extracted slice, RTL sequencer).
 
 | Corner | Model read threshold | Transistors, read | Largest error | Offset sigma | Read-fail rate |
 |---|---|---|---|---|---|
-| tt | 2.49 kohm | 2.52 to 2.54 kohm | 2.2% | 1.25 mV (grid pitch) | 1.9e-6 ppm |
-| ss | 2.95 kohm | 2.94 kohm | 0.8% | 1.25 mV (grid pitch) | 9.4e-5 ppm |
-| ff | 2.30 kohm | 2.12 to 2.14 kohm | 8.3% | 6.5 mV | 3.0e-7 ppm |
-| fs | 2.06 kohm | 2.05 to 2.07 kohm | 0.7% | 1.25 mV (grid pitch) | 1.9e-8 ppm |
-| sf | 3.09 kohm | 3.02 to 3.03 kohm | 2.4% | 1.25 mV (grid pitch) | 2.4e-4 ppm |
+| tt | 2.55 kohm | 2.52 to 2.54 kohm | 1.11% | 1.25 mV (grid pitch) | 3.5e-6 ppm |
+| ss | 2.95 kohm | 2.94 kohm | 0.34% | 1.25 mV (grid pitch) | 9.0e-5 ppm |
+| ff | 2.15 kohm | 2.13 to 2.14 kohm | 1.26% | 1.25 mV (grid pitch) | 5.6e-8 ppm |
+| fs | 2.05 kohm | 2.06 to 2.07 kohm | 0.75% | 1.25 mV (grid pitch) | 1.7e-8 ppm |
+| sf | 3.00 kohm | 3.03 to 3.04 kohm | 1.06% | 1.25 mV (grid pitch) | 1.3e-4 ppm |
 
-The offset sigma comes from 48 decisions of 12 slices. Where they split at a single bitline lead, the fit has no spread to measure, and the grid's pitch of 1.25 mV stands in for it. That happened at tt, ss, fs and sf, where the input pair's area puts the comparators' offset sigma near 4 mV at ss, so the rates there are optimistic. The noise term is an estimate from a .noise run of one column while it samples, integrated to 100 GHz (164 to 212 uV), because ngspice has no periodic noise analysis. The verify threshold's spread is taken equal to the read threshold's, and the rate after verify treats the verified population as independent of the read threshold's spread.
+The offset sigma comes from 48 decisions of 12 slices. Where they split at a single bitline lead, the fit has no spread to measure, and the grid's pitch of 1.25 mV stands in for it. That happened at every corner, while the input pair's area puts the comparators' offset sigma near 4 mV at ss, so the rates are optimistic. The noise term is an estimate from a .noise run of one column while it samples, integrated to 100 GHz (164 to 212 uV), because ngspice has no periodic noise analysis. The verify threshold's spread is taken equal to the read threshold's, and the rate after verify treats the verified population as independent of the read threshold's spread.
 
 ## Read-fail rate
 
-![Read-fail rate against the blown population's median, model bench, run df1859c](read_fail.png)
+![Read-fail rate against the blown population's median, model bench, run a9295a3](read_fail.png)
 
-The model integrates a log-normal blown population below the read threshold, with the threshold's own spread from the offset sigma, the load's mismatch and the comparator's input-referred noise. For the specification's population (median 20 kohm, sigma of ln R 0.3) the rate is at most 2.4e-4 ppm (sf), against the stretch goal of 10 ppm, and no fuse that passed verify reads wrong in the model at any corner. The plot shows how fast the rate rises as the population's median drifts down. At ss the model gives 24 ppm for a median of 10 kohm and 4.0e4 ppm for 5 kohm.
+The model integrates a log-normal blown population below the read threshold, with the threshold's own spread from the offset sigma, the load's mismatch and the comparator's input-referred noise. For the specification's population (median 20 kohm, sigma of ln R 0.3) the rate is at most 1.3e-4 ppm (sf), against the stretch goal of 10 ppm, and no fuse that passed verify reads wrong in the model at any corner. The plot shows how fast the rate rises as the population's median drifts down. At ss the model gives 24 ppm for a median of 10 kohm and 3.9e4 ppm for 5 kohm.
 
 ## Layout
 
 ![The bit slice](slice.png) ![The left end of the row of 24 slices](slice_row_end.png)
 
-The bit slice is drawn by layout/slice.py at a column pitch of 25 um and is 177.7 um tall, 4443.5 um² in run df1859c. The row of 24 slices with a dummy end cell at each side is 612 um long and 108,777 um² (0.109 mm²). MN1 and its level shifter sit in a guard ring of their own, and the SL, VDD and VSS straps run on met5 across the row. The fuse link is a bench model and is not drawn, and its two ends are the slice's SL strap and pin X. sl_driver, rwl_boost, sense_ref, match_keeper, por and the sequencer are not drawn yet, so the area of the whole memory is not known.
+The bit slice is drawn by layout/slice.py at a column pitch of 25 um and is 177.7 um tall, 4443.5 um² in run a9295a3. The row of 24 slices with a dummy end cell at each side is 612 um long and 108,777 um² (0.109 mm²). MN1 and its level shifter sit in a guard ring of their own, and the SL, VDD and VSS straps run on met5 across the row. The fuse link is a bench model and is not drawn, and its two ends are the slice's SL strap and pin X. sl_driver, rwl_boost, sense_ref, match_keeper, por and the sequencer are not drawn yet, so the area of the whole memory is not known.
 
 ## Regenerating the plots
 
 doc/thresholds.png, doc/read_fail.png and doc/timing.png are written by doc/plots.py. Give it the sign-off run folder of signoff/ullage.toml and the commit of that run, which it prints in each title. The timing plot uses rtl/sequencer.sv of the tree that holds the run folder, unless you name another file with --rtl.
 
 ```
-python3 doc/plots.py build/signoff/ullage --commit df1859c
+python3 doc/plots.py build/signoff/ullage --commit a9295a3
 ```
 
 The script writes every plot that it can and exits with an error naming each plot that it could not make (for example the read-fail plot when the run holds no model bench). tests/test_plots.py tests its parsing of the logs and of the VCD.

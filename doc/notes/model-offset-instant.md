@@ -4,4 +4,4 @@ The sensing model builds its decision level from three terms: VREF, the comparat
 
 Fix. The read-path run now takes the bitline, VREF, SL, VDD and RWL 50 ps before SAEN crosses VDD/2, the instant at which the settling is taken, so the three terms add up at one instant. The steps that the closing gates give SB and VR are still printed, from the values just before the strobe.
 
-model_agreement after the fix, one model-bench run at each corner (extracted slice, RTL sequencer): tt 0.97%, ss 0.34%, ff 0.94%, fs 1.19%, sf 1.15%, against 2.2, 0.8, 8.3, 0.7 and 2.4% in the CI run of df1859c.
+model_agreement after the fix, one model-bench run at each corner (extracted slice, RTL sequencer): tt 0.97%, ss 0.34%, ff 0.94%, fs 1.19%, sf 1.15%, against 2.2, 0.8, 8.3, 0.7 and 2.4% in the CI run of df1859c. The clean-clone CI of a9295a3, after the SL pull-down and the slice's wiring had also changed, gave tt 1.11%, ss 0.34%, ff 1.26%, fs 0.75% and sf 1.06%.

@@ -320,8 +320,7 @@ def read_path(session, workdir, header, plan, shared, about=None):
             # steps that the closing gates give SB and VR, seen just before the strobe
             kept[mode]["sb_step"].append(value_at(time, vector[f"xs{k}.sb"], strobe - 50e-12) - bl)
             kept[mode]["vr_step"].append(value_at(time, vector[f"xs{k}.vr"], strobe - 50e-12) - at["vref"])
-            before[mode].append((fuses[k], value_at(time, vector[f"xs{k}.bl"], saen - 50e-12),
-                                 value_at(time, vector["sl"], saen - 50e-12), value_at(time, vector["vdd"], saen - 50e-12)))
+            before[mode].append((fuses[k], bl, at["sl"], at["vdd"]))
         print(f"read path: read {index + 1} of {len(slots)} ({mode}), slice 0 at {fuses[0]:.0f} ohm, "
               f"BL - VREF {1000 * (dividers[0].bl(fuses[0]) - dividers[0].vr):+.2f} mV, "
               f"SB - BL {1000 * kept[mode]['sb_step'][-SLICES]:+.2f} mV, "

@@ -173,15 +173,22 @@ class Bench:
     def alter(self, column, resistance):
         self.session.command(f"alter r.xtop.xcore.xarray.xf{column}.rfuse = {resistance:.6g}")
 
-    def read(self, slot, column):
-        """Comparator inputs and column nodes just before the column's strobe, when the
-        sample gates have closed on SB and VR, and DOUT at the end of the slot."""
+    def saen(self, slot):
+        """Time vector, half of VDD at the slot's start, and the time at which SAEN
+        crosses it in the slot."""
         _, start, length = self.schedule.slots[slot]
         time = self.session.vector("time")
         half = value_at(time, self.session.vector("v(vdd)"), start) / 2
         saen = crossing(time, self.session.vector("v(xtop.xcore.saen)"), half, start)
         if saen > start + length:
             raise SimulationError(f"SAEN of slot {slot} rose outside its slot")
+        return time, half, saen
+
+    def read(self, slot, column):
+        """Comparator inputs and column nodes just before the column's strobe, when the
+        sample gates have closed on SB and VR, and DOUT at the end of the slot."""
+        _, start, length = self.schedule.slots[slot]
+        time, half, saen = self.saen(slot)
         strobe = crossing(time, self.session.vector(f"v({node(column, 'strobe')})"), half, saen)
         if strobe > start + length:
             raise SimulationError(f"the strobe of column {column} in slot {slot} rose outside its slot")

@@ -9,7 +9,7 @@ import statistics
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ngspice_session import SimulationError, crossing, value_at  # noqa: E402
+from ngspice_session import SimulationError, value_at  # noqa: E402
 from thresholds import COLUMNS, PERIOD, Bench, Schedule  # noqa: E402
 
 DATA = [30000.0] * 8 + [75.0] * 8 + [30000.0] * 8
@@ -47,13 +47,10 @@ def main():
             for column in range(COLUMNS):
                 bench.alter(column, DATA[index])
         bench.run_to(slot)
-        _, start, _ = schedule.slots[slot]
-        time = bench.session.vector("time")
-        vdd = bench.session.vector("v(vdd)")
-        saen = crossing(time, bench.session.vector("v(xtop.xcore.saen)"), value_at(time, vdd, start) / 2, start)
+        time, _, saen = bench.saen(slot)
         sample = saen - 50e-12
         vref = value_at(time, bench.session.vector("v(xtop.xcore.vref)"), sample)
-        ratios.append(vref / value_at(time, vdd, sample))
+        ratios.append(vref / value_at(time, bench.session.vector("v(vdd)"), sample))
         print(f"read {index + 1}, every fuse at {DATA[index]:.0f} ohm: VREF / VDD at SAEN {ratios[-1]:.5f}")
     bench.session.close()
     print(f"vref_data_pct = {ratio_error_pct(ratios):.4g}")

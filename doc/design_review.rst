@@ -305,3 +305,10 @@ the fix, and the bench or run that covers it with its result where it has run.
        SAEN for every term (note Model's offset taken at the strobe).
      - model bench in the CI of a9295a3: model_agreement 0.34 to 1.26% at the five
        corners, from 8.3% at ff in the CI of df1859c.
+   * - 32
+     - The datasheet said no 1.8 V device sees more than VDD, though MATCH rises
+       above it as COMP_EN rises, and gave the access time without the bench's
+       RD set-up.
+     - Minor
+     - The datasheet narrows both statements.
+     - No run; documents only.

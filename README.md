@@ -34,7 +34,7 @@ The figures below come from the whole CI run (`bash .ci/run` on a clean clone wi
 | verify_threshold | 8 to 20 kohm | 11.5 to 17.3 kohm | fs (lowest), sf (highest) | met | extracted slice | RTL |
 | verify_threshold_mismatch | 8 to 20 kohm | 15.3 to 17.4 kohm | ss, 5 samples at -40 and 85 C | met | extracted slice | RTL |
 | program_current | at least 15 mA | 20.4 mA, column 23 | ss, 85 C | met | extracted slice | RTL |
-| access_time | at most 20 ns | 12.05 ns | ss | met | extracted slice | cells |
+| access_time | at most 20 ns | 12.05 ns, with RD set up 2.5 ns before E0 and blown fuses of 10 kohm | ss | met | extracted slice | cells |
 | pfb_fall | at most 10 ns | 2.60 ns | ss | met | extracted slice | RTL |
 | pfb_hold | at least 0.9 VDD | 0.994 VDD | ff | met | extracted slice | RTL |
 | read_energy | at most 400 pJ | 236 pJ | tt | met | extracted slice | cells |

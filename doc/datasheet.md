@@ -61,7 +61,7 @@ The figures in this datasheet come from the clean-clone CI run of commit a9295a3
 
 The waveforms above come from the sequencer's RTL (rtl/sequencer.sv of commit df1859c) in Icarus, driven by doc/timing_tb.sv with every input changed half a clock before the edge that samples it.
 
-**Read.** Hold RD high at a CLK rising edge E0 while the memory is idle. At E0 the bitline precharge (BLPRE) is released, the strong load (STRONG_N) and the boosted read wordline (RWL_EN) turn on, and at E1 SAEN strobes the comparators, whose SR latches set DOUT. The load and the wordline turn off at the falling edge after E1. Each comparator has sampled its inputs onto hold capacitors by then, so SAEN stays high until E2 and a comparator with a small input has the whole clock to resolve. A held RD reads once, and the memory is idle again once RD is sampled low. DOUT is valid 12.05 ns after RD rises at the slow corner (access row).
+**Read.** Hold RD high at a CLK rising edge E0 while the memory is idle. At E0 the bitline precharge (BLPRE) is released, the strong load (STRONG_N) and the boosted read wordline (RWL_EN) turn on, and at E1 SAEN strobes the comparators, whose SR latches set DOUT. The load and the wordline turn off at the falling edge after E1. Each comparator has sampled its inputs onto hold capacitors by then, so SAEN stays high until E2 and a comparator with a small input has the whole clock to resolve. A held RD reads once, and the memory is idle again once RD is sampled low. DOUT is valid 12.05 ns after RD rises at the slow corner, with RD set up 2.5 ns before E0 and blown fuses of 10 kohm (access row, which times only the bits that rise). DOUT follows E0, not RD, so an RD that rises earlier in the clock period takes that much longer.
 
 **Program-verify read.** Hold RD and TM_EN high together. The weak load (WEAK_N) is used, and SAEN strobes at E2, because the weak bitline settles more slowly, and stays high until E3. COMP_EN rises at E3, and the matchline compares DOUT with the program data register PD. PFB stays high if every bit matches and falls within 10 ns if any bit differs. RD and TM_EN are latched when sampled, so a request as short as one clock still runs the whole verify, and COMP_EN stays high for at least three clocks.
 
@@ -69,7 +69,7 @@ The waveforms above come from the sequencer's RTL (rtl/sequencer.sv of commit df
 
 | Timing | Value | Figure in run a9295a3 |
 |---|---|---|
-| RD to valid DOUT, 1.60 V, ss, -40 C | at most 20 ns | 12.05 ns |
+| RD to valid DOUT, 1.60 V, ss, -40 C | at most 20 ns | 12.05 ns, with RD set up 2.5 ns before E0 and blown fuses of 10 kohm |
 | SAEN after E0, read | 1 clock, high for 1 clock | |
 | SAEN after E0, verify read | 2 clocks, high for 1 clock | |
 | PFB fall after COMP_EN, one flipped bit | at most 10 ns | 2.60 ns (ss) |
@@ -90,7 +90,7 @@ The whole-circuit rows run on ullage_top with the bit slice as drawn by layout/s
 | verify_threshold_mismatch | 8 to 20 kohm | | 15.3 / 17.4 kohm | ss, -40 C / ss, 85 C | extracted slice | RTL |
 | program_current | at least 15 mA | | 20.4 mA | ss, 85 C, VPGM 4.5 V, column 23 | extracted slice | RTL |
 | slice_program_current | at least 15 mA | | 20.7 mA | ss, 85 C, one slice | extracted slice | none |
-| access_time | at most 20 ns | | 12.05 ns | ss | extracted slice | cells |
+| access_time | at most 20 ns | | 12.05 ns, with RD set up 2.5 ns before E0 and blown fuses of 10 kohm | ss | extracted slice | cells |
 | pfb_fall | at most 10 ns | 1.65 ns | 2.60 ns | ss | extracted slice | RTL |
 | pfb_hold | at least 0.9 VDD | | 0.994 VDD | ff | extracted slice | RTL |
 | read_energy | at most 400 pJ | 236 pJ | | tt | extracted slice | cells |
@@ -193,7 +193,7 @@ The design follows the dual-port cell, the variable pull-up load and the dynamic
 | Change | Original (section II) | Reason |
 |---|---|---|
 | Separate read supply (VDD, 1.60 to 1.98 V) and program pin (VPGM, 4.5 to 5.5 V) | one supply, 5.5 V to program and 4.5 to 5.5 V to read | The read runs from the image sensor's 1.8 V core supply, while programming needs 4.5 to 5.5 V |
-| g5v0d10v5 devices on the fuse, bitline and VPGM domain, 1.8 V devices only behind isolation devices | 5 V devices everywhere | Only thick-oxide devices stand VPGM, and no 1.8 V device sees more than VDD because SB is held at VSS whenever RWL is low |
+| g5v0d10v5 devices on the fuse, bitline and VPGM domain, 1.8 V devices only behind isolation devices | 5 V devices everywhere | Only thick-oxide devices stand VPGM, and no 1.8 V device on the bitline's side sees more than VDD, because SB is held at VSS whenever RWL is low. MATCH rises above VDD each time COMP_EN rises, until the keeper returns it, so the matchline legs' 1.8 V devices then see more than VDD |
 | Read wordline bootstrapped to about twice VDD by rwl_boost | RWL at 0.67 VDD | The thick-oxide thresholds (near 0.95 V at ss, -40 C) leave MN2 too little overdrive at 1.60 V |
 | Clocked comparator against VREF = VDD/2 from an always-on divider, with an SR latch | DOUT buffer that senses the bitline after SAENb | A thick-oxide sense stage cannot resolve a bitline near 0.8 V at 1.60 V within a clock, and its trip point moves with process. The comparator turns the threshold into a resistor ratio |
 | Kit poly-resistor loads with PMOS switches, verify threshold 5.0 to 6.0 times the read threshold | PMOS loads MP1 and MP2, verify 8 to 15 kohm and read 2 to 5 kohm over corners (section III) | A resistor load holds the ratio over process and temperature, and the wider ratio leaves more margin for a fuse that drifts down after verify |

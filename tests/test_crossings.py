@@ -85,5 +85,20 @@ check("unmeasured in its cell", "| match_keeper | pfb_fall_ns (at most 10) | 0.9
 check("miss listed", found == ["match_keeper.keeper_margin_x at ff: 12 (at least 20)"], found)
 check("failures listed", len(failures) == 3 and any("pfb_min_ratio" in line for line in failures), failures)
 
+print("recording the command")
+inside = os.path.join(crossings.ROOT, "build", "cross_b.md")
+outside = os.path.join(os.sep, "elsewhere", "runs", "cross_a.md")
+check("out inside the project is relative to its root",
+      crossings.recorded_command(["--bench", "por", "--out", inside]) == "python3 tools/crossings.py --bench por --out build/cross_b.md",
+      crossings.recorded_command(["--bench", "por", "--out", inside]))
+check("out outside the project keeps its file name alone",
+      crossings.recorded_command(["--out", outside, "--jobs", "2"]) == "python3 tools/crossings.py --out cross_a.md --jobs 2",
+      crossings.recorded_command(["--out", outside, "--jobs", "2"]))
+check("out with an equals sign is placed too",
+      crossings.recorded_command([f"--out={outside}"]) == "python3 tools/crossings.py --out=cross_a.md",
+      crossings.recorded_command([f"--out={outside}"]))
+check("a command without out is left as given",
+      crossings.recorded_command(["--bench", "slice_read", "--keep"]) == "python3 tools/crossings.py --bench slice_read --keep")
+
 print(f"{len(FAILURES)} failed" if FAILURES else "all passed")
 sys.exit(1 if FAILURES else 0)

@@ -284,6 +284,26 @@ def chosen(text, known, what):
     return [name for name in known if name in names]
 
 
+def recorded_command(argv):
+    """The command line as anyone would run it from the project's root: an --out
+    path is given relative to the root, or by its file name alone when it lies
+    outside the project, so that no folder of the build machine is recorded."""
+    def place(path):
+        full = os.path.abspath(path)
+        inside = os.path.commonpath([full, ROOT]) == ROOT
+        return os.path.relpath(full, ROOT) if inside else os.path.basename(full)
+    words, following = [], False
+    for word in argv:
+        if following:
+            word, following = place(word), False
+        elif word == "--out":
+            following = True
+        elif word.startswith("--out="):
+            word = "--out=" + place(word[len("--out="):])
+        words.append(word)
+    return " ".join(["python3", "tools/crossings.py", *words])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the block benches at every corner and crossing, and tabulate their figures.")
     parser.add_argument("--bench", help="benches, with commas between them")
@@ -299,7 +319,7 @@ def main():
 
     # Run every bench at every corner
     if not args.table_only:
-        command = " ".join(["python3", "tools/crossings.py", *sys.argv[1:]])
+        command = recorded_command(sys.argv[1:])
         commit = commit_text()
         jobs = [(bench, corner) for bench in benches for corner in corners]
         if args.keep:

@@ -1,8 +1,9 @@
 # Block benches at the corners and crossings
 
-Made by `python3 tools/crossings.py --bench sense_ref,por,match_keeper,level_shifter,sl_driver --jobs 2 --out /work/runs/lead/s2/cross_b.md` at commit 6505ca3.
-Made by `python3 tools/crossings.py --bench slice_read,rwl_boost --jobs 2 --out /work/runs/lead/s2/cross_a.md` at commit 6505ca3, for the rwl_boost rows.
-Made by `python3 tools/crossings.py --bench slice_read --jobs 2 --out /work/runs/att/cross_sr2.md` at commit 69e0aed with the changes of commit cd735b8 (SAEN held for a whole clock), for the slice_read rows.
+Made by `python3 tools/crossings.py --bench sense_ref,por,match_keeper,level_shifter,sl_driver --jobs 2 --out cross_b.md` at commit 6505ca3.
+Made by `python3 tools/crossings.py --bench slice_read,rwl_boost --jobs 2 --out cross_a.md` at commit 6505ca3, for the rwl_boost rows.
+Made by `python3 tools/crossings.py --bench slice_read --jobs 2 --out cross_sr2.md` at commit 69e0aed with the changes of commit cd735b8 (SAEN held for a whole clock), for the slice_read rows.
+Each of the three commands wrote its table to a file of its own outside the project, named above by its file name alone, and this page joins those tables.
 
 Each block bench in benches/blocks/ is run once at the five corners of the specification and at the five crossings that the plan allows, through `signoff sim` with benches/blocks/crossings.toml. That configuration has no rows and is kept out of signoff/, so CI never runs it. The runs of commit 6505ca3 took 87.7 CPU-minutes, in two runners side by side with at most two runs each, and the slice_read runs made again took 39.5 CPU-minutes, two at a time.
 
